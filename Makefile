@@ -1,0 +1,61 @@
+CELLS := wddl_and2_1
+PYTHON := .venv/jaspr/bin/python
+HDL21 := .venv/hdl21/bin/python
+SIGNOFF := signoff/wddl.toml
+
+.PHONY: all venv venv-jaspr venv-hdl21 netlists spice layout lef mag test pytest signoff extract lock clean
+
+all: netlists layout mag
+
+# virtual environments
+venv: venv-jaspr venv-hdl21
+venv-jaspr: $(PYTHON)
+venv-hdl21: $(HDL21)
+
+$(PYTHON): pyproject.toml
+	python3 -m venv .venv/jaspr
+	$(PYTHON) -m pip install --quiet ".[test]"
+	touch $@
+
+$(HDL21): cells/schematic/requirements.txt
+	python3 -m venv .venv/hdl21
+	$(HDL21) -m pip install --quiet -r cells/schematic/requirements.txt
+	touch $@
+
+# schematic netlists
+netlists: $(CELLS:%=build/spice/%.spice)
+
+build/spice/%.spice: cells/schematic/wddl.py cells/schematic/netlist.py cells/schematic/spicefix.py | $(HDL21)
+	$(HDL21) cells/schematic/netlist.py $* $@
+
+spice: netlists
+	cp $(CELLS:%=build/spice/%.spice) cells/spice/
+
+# layout and abstracts
+layout: | $(PYTHON)
+	$(PYTHON) -m layout $(CELLS)
+
+lef: layout
+	cp $(CELLS:%=build/lef/%.lef) lef/
+
+mag: layout
+	for cell in $(CELLS); do layout/mag.sh $$cell || exit 1; done
+
+# checks
+test: all pytest signoff
+
+pytest: | $(PYTHON)
+	$(PYTHON) -m pytest -q
+
+signoff:
+	signoff run $(SIGNOFF)
+
+extract:
+	signoff extract $(SIGNOFF) $(CELL)
+
+# refreshes the locked files from the shared lock; CI never runs this
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

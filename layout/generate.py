@@ -1,0 +1,308 @@
+from dataclasses import dataclass, field
+
+from .region import Rect, Region
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li1": (67, 20),
+    "mcon": (67, 44), "met1": (68, 20), "areaid": (81, 4), "boundary": (236, 0),
+    "li1_pin": (67, 16), "met1_pin": (68, 16),
+}
+LABELS = {"li1": (67, 5), "met1": (68, 5), "nwell": (64, 5), "pwell": (64, 59)}
+RAIL = {"n": "VGND", "p": "VPWR"}
+
+
+class LayoutError(Exception):
+    pass
+
+
+@dataclass
+class Label:
+    text: str
+    layer: str
+    x: int
+    y: int
+
+
+@dataclass
+class PinShape:
+    name: str
+    direction: str
+    layer: str
+    rect: Rect
+    use: str = "SIGNAL"
+
+
+@dataclass
+class Layout:
+    name: str
+    width: int
+    height: int
+    shapes: dict = field(default_factory=dict)
+    nets: dict = field(default_factory=dict)
+    labels: list = field(default_factory=list)
+    pins: list = field(default_factory=list)
+
+    def add(self, layer, rect, net=None):
+        self.shapes.setdefault(layer, Region()).add(rect)
+        if net is not None:
+            self.nets.setdefault((layer, net), Region()).add(rect)
+
+    def region(self, layer):
+        return self.shapes.get(layer, Region())
+
+
+class Builder:
+    def __init__(self, stick, template):
+        self.stick = stick
+        self.t = template
+        self.width = stick.sites * template.site_width
+        self.layout = Layout(stick.name, self.width, template.height)
+        self.strips = []
+
+    def fail(self, line, message):
+        raise LayoutError(f"{self.stick.path}:{line}: {message}")
+
+    def x(self, column):
+        return self.t.column_x(column)
+
+    def y(self, value, line):
+        try:
+            return self.t.dbu(value)
+        except Exception:
+            self.fail(line, f"{value} is off the database grid")
+
+    def build(self):
+        t = self.t
+        if self.stick.sites > t.max_sites:
+            self.fail(0, f"{self.stick.sites} sites is over the template's {t.max_sites}")
+        self.template_layers()
+        self.rails()
+        for strip in self.stick.strips:
+            self.strip(strip)
+        self.gates()
+        for contact in self.stick.poly_contacts:
+            self.poly_contact(contact)
+        for route in self.stick.poly:
+            self.path("poly", route, t.rule("poly_width"), lambda v, line: self.y(v, line))
+        for route in self.stick.li1:
+            self.path("li1", route, t.rule("li1_width"), lambda v, line: self.y(v, line))
+        for route in self.stick.met1:
+            self.path("met1", route, t.rule("met1_width"), lambda v, line: t.met1_y(v))
+        for via in self.stick.vias:
+            self.via(via)
+        self.npc()
+        self.fill_notches()
+        for pin in self.stick.pins:
+            self.pin(pin)
+        self.on_grid()
+        return self.layout
+
+    def template_layers(self):
+        t, w, h = self.t, self.width, self.t.height
+        over = t.value("wells", "nwell_overhang")
+        low, high = t.pair("wells", "nwell_y")
+        self.layout.add("nwell", Rect(-over, low, w + over, high))
+        for layer in ("nsdm", "psdm"):
+            bottom, top = t.pair("wells", f"{layer}_y")
+            self.layout.add(layer, Rect(0, bottom, w, top))
+        self.layout.add("areaid", Rect(0, 0, w, h))
+        self.layout.add("boundary", Rect(0, 0, w, h))
+        self.layout.labels.append(Label("VPB", "nwell", w // 2, high - t.value("wells", "nwell_overhang")))
+        self.layout.labels.append(Label("VNB", "pwell", w // 2, t.value("wells", "nwell_overhang")))
+
+    def rails(self):
+        t, w, h = self.t, self.width, self.t.height
+        half = t.value("rails", "li1_width") // 2
+        mcon = t.rule("mcon") // 2
+        offset, pitch = t.value("rails", "mcon_offset"), t.value("rails", "mcon_pitch")
+        for net, (low, high), y in (("VGND", t.pair("rails", "vgnd_met1"), 0),
+                                    ("VPWR", t.pair("rails", "vpwr_met1"), h)):
+            self.layout.add("met1", Rect(0, low, w, high), net)
+            self.layout.add("li1", Rect(0, y - half, w, y + half), net)
+            x = offset
+            while x + mcon <= w:
+                self.layout.add("mcon", Rect(x - mcon, y - mcon, x + mcon, y + mcon), net)
+                x += pitch
+            inside = Rect(0, max(low, 0), w, min(high, h))
+            self.layout.pins.append(PinShape(net, "INOUT", "met1", Rect(0, low, w, high),
+                                             "GROUND" if net == "VGND" else "POWER"))
+            self.layout.add("met1_pin", inside)
+            self.layout.labels.append(Label(net, "met1", w // 2, (inside.y0 + inside.y1) // 2))
+
+    def strip(self, strip):
+        t = self.t
+        bottom, top = self.y(strip.bottom, strip.line), self.y(strip.top, strip.line)
+        if top - bottom < t.value("devices", "width_min"):
+            self.fail(strip.line, "diffusion narrower than the least device width")
+        first, last = strip.nodes[0], strip.nodes[-1]
+        for end in (first, last):
+            if not end.contacted:
+                self.fail(strip.line, f"strip end at column {end.column} has no contact")
+        reach = t.rule("licon") // 2 + t.rule("licon_diffusion_enclosure")
+        x0, x1 = self.x(first.column) - reach, self.x(last.column) + reach
+        edge = t.value("wells", "diffusion_edge")
+        if x0 < edge or x1 > self.width - edge:
+            self.fail(strip.line, "diffusion closer to a side edge than the template allows")
+        self.layout.add("diff", Rect(x0, bottom, x1, top))
+        self.strips.append((strip.kind, bottom, top, strip))
+        for node in strip.nodes:
+            if node.contacted:
+                self.diffusion_contact(strip, node, bottom, top)
+
+    def diffusion_contact(self, strip, node, bottom, top):
+        t = self.t
+        size, space = t.rule("licon"), t.rule("licon_space")
+        low, high = bottom + t.rule("licon_diffusion_end"), top - t.rule("licon_diffusion_end")
+        for contact in self.stick.contacts:
+            if contact.kind == strip.kind and contact.column == node.column:
+                low, high = self.y(contact.bottom, contact.line), self.y(contact.top, contact.line)
+                if low < bottom + t.rule("licon_diffusion_end") or high > top - t.rule("licon_diffusion_end"):
+                    self.fail(contact.line, "contact range reaches past its diffusion's enclosure")
+        count = (high - low - size) // (size + space) + 1
+        if count < 1:
+            self.fail(strip.line, f"no room for a contact at column {node.column}")
+        used = count * size + (count - 1) * space
+        start = low + (high - low - used) // 2
+        start -= start % self.t.grid
+        x = self.x(node.column)
+        half = size // 2
+        for k in range(count):
+            y = start + k * (size + space)
+            self.layout.add("licon", Rect(x - half, y, x + half, y + size), node.net)
+        li_half = t.rule("li1_width") // 2
+        end = t.rule("li1_licon_end")
+        pad = Rect(x - li_half, start - end, x + li_half, start + used + end)
+        self.layout.add("li1", pad, node.net)
+        if node.net == RAIL[strip.kind]:
+            rail = 0 if strip.kind == "n" else self.t.height
+            self.layout.add("li1", Rect(x - li_half, min(rail, pad.y0), x + li_half, max(rail, pad.y1)), node.net)
+
+    def gates(self):
+        half = self.t.rule("poly_width") // 2
+        cap = self.t.rule("poly_endcap")
+        columns = {}
+        for kind, bottom, top, strip in self.strips:
+            for gate in strip.gates:
+                if gate.net:
+                    columns.setdefault(gate.column, []).append((gate.net, bottom, top))
+        for column, pieces in sorted(columns.items()):
+            x = self.x(column)
+            nets = {net for net, _, _ in pieces}
+            if len(nets) == 1:
+                pieces = [(pieces[0][0], min(p[1] for p in pieces), max(p[2] for p in pieces))]
+            for net, bottom, top in pieces:
+                self.layout.add("poly", Rect(x - half, bottom - cap, x + half, top + cap), net)
+
+    def poly_contact(self, contact):
+        t = self.t
+        x, y = self.x(contact.column), self.y(contact.y, contact.line)
+        half = t.rule("licon") // 2
+        side, end = t.rule("licon_poly_enclosure"), t.rule("licon_poly_end")
+        li_end = t.rule("li1_licon_end")
+        npc = t.rule("npc_enclosure")
+        self.layout.add("licon", Rect(x - half, y - half, x + half, y + half), contact.net)
+        if contact.wide:
+            poly = Rect(x - half - end, y - half - side, x + half + end, y + half + side)
+            li1 = Rect(x - half - li_end, y - half, x + half + li_end, y + half)
+        else:
+            poly = Rect(x - half - side, y - half - end, x + half + side, y + half + end)
+            li1 = Rect(x - half, y - half - li_end, x + half, y + half + li_end)
+        self.layout.add("poly", poly, contact.net)
+        self.layout.add("li1", li1, contact.net)
+        self.layout.add("npc_draw", Rect(x - half - npc, y - half - npc, x + half + npc, y + half + npc))
+
+    def path(self, layer, route, width, convert):
+        half = width // 2
+        points = [(self.x(c), convert(v, route.line)) for c, v in route.points]
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            rect = Rect(min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+            self.layout.add(layer, rect, route.net)
+
+    def via(self, via):
+        t = self.t
+        x, y = self.x(via.column), t.met1_y(via.track)
+        half = t.rule("mcon") // 2
+        cut = Rect(x - half, y - half, x + half, y + half)
+        li1 = self.layout.nets.get(("li1", via.net), Region())
+        if Region([cut]).minus(li1):
+            self.fail(via.line, f"via of {via.net} does not sit inside that net's li1")
+        self.layout.add("mcon", cut, via.net)
+        side, end = t.rule("met1_mcon_enclosure"), t.rule("met1_mcon_end")
+        self.layout.add("met1", Rect(x - half - end, y - half - side, x + half + end, y + half + side), via.net)
+
+    def npc(self):
+        t = self.t
+        drawn = self.layout.shapes.pop("npc_draw", Region())
+        if not drawn:
+            return
+        merged = drawn.closed(t.rule("npc_space") // 2 + t.grid)
+        edge = t.value("wells", "npc_edge")
+        band_low, band_high = t.pair("wells", "npc_band")
+        result = Region()
+        # rows mirror about the rails, so npc keeps half its spacing from the top and bottom
+        half = t.rule("npc_space") // 2
+        for rect in merged.merged():
+            if rect.y0 < half or rect.y1 > self.t.height - half:
+                raise LayoutError(f"{self.stick.path}: npc closer than {t.um(half)} um to a rail edge")
+            near_left, near_right = rect.x0 < edge, rect.x1 > self.width - edge
+            if near_left or near_right:
+                if rect.y0 < band_low or rect.y1 > band_high:
+                    raise LayoutError(f"{self.stick.path}: npc near a side edge outside the band")
+                rect = Rect(0 if near_left else rect.x0, band_low,
+                            self.width if near_right else rect.x1, band_high)
+            result.add(rect)
+        self.layout.shapes["npc"] = result.merge()
+
+    def fill_notches(self):
+        # a designer merges close shapes of one net by hand; here each net's poly, li1
+        # and met1 are closed by half the layer's spacing, and poly must not grow a gate
+        gates_before = self._gates()
+        for layer, rule in (("poly", "poly_space"), ("li1", "li1_space"), ("met1", "met1_space")):
+            reach = self.t.rule(rule) // 2
+            closed = Region()
+            for (kind, net), region in list(self.layout.nets.items()):
+                if kind == layer:
+                    region = region.closed(reach)
+                    self.layout.nets[(kind, net)] = region
+                    closed.rects.extend(region.rects)
+            self.layout.shapes[layer] = closed.merge()
+        if self._gates() != gates_before:
+            raise LayoutError(f"{self.stick.path}: filling a poly notch would add a gate")
+
+    def _gates(self):
+        diff = self.layout.region("diff")
+        poly = self.layout.region("poly")
+        return poly.minus(poly.minus(diff)).merged() if poly and diff else []
+
+    def pin(self, pin):
+        t = self.t
+        x = self.x(2 * pin.track)
+        half = t.rule("li1_width") // 2
+        reach = t.rule("mcon") // 2
+        low, high = t.met1_y(pin.low) - reach, t.met1_y(pin.high) + reach
+        bar = Rect(x - half, low, x + half, high)
+        self.layout.add("li1", bar, pin.name)
+        column = [r for r in self.layout.nets.get(("li1", pin.name), Region()).merged()
+                  if r.x0 <= x - half and r.x1 >= x + half]
+        grown = True
+        while grown:
+            grown = False
+            for r in column:
+                if r.y0 <= bar.y1 and bar.y0 <= r.y1 and (r.y0 < bar.y0 or r.y1 > bar.y1):
+                    bar = Rect(bar.x0, min(bar.y0, r.y0), bar.x1, max(bar.y1, r.y1))
+                    grown = True
+        self.layout.pins.append(PinShape(pin.name, pin.direction.upper(), "li1", bar))
+        self.layout.add("li1_pin", bar)
+        self.layout.labels.append(Label(pin.name, "li1", x, (bar.y0 + bar.y1) // 2))
+
+    def on_grid(self):
+        grid = self.t.grid
+        for layer, region in self.layout.shapes.items():
+            for r in region.rects:
+                if any(v % grid for v in (r.x0, r.y0, r.x1, r.y1)):
+                    raise LayoutError(f"{self.stick.path}: {layer} shape {r} is off the {grid} unit grid")
+
+
+def build(stick, template):
+    return Builder(stick, template).build()

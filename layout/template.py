@@ -1,0 +1,60 @@
+import tomllib
+from pathlib import Path
+
+SPEC = Path(__file__).resolve().parent.parent / "spec" / "sky130hs.toml"
+
+
+class TemplateError(Exception):
+    pass
+
+
+class Template:
+    """The row template and drawn rules of spec/sky130hs.toml, in integer database units."""
+
+    def __init__(self, path=SPEC):
+        try:
+            with open(path, "rb") as handle:
+                self.spec = tomllib.load(handle)
+        except OSError as error:
+            raise TemplateError(f"{path}: {error.strerror}") from None
+        except tomllib.TOMLDecodeError as error:
+            raise TemplateError(f"{path}: {error}") from None
+        site = self.spec["site"]
+        self.units = site["database_units"]
+        self.grid = self.dbu(site["grid"])
+        self.site_width = self.dbu(site["width"])
+        self.height = self.dbu(site["height"])
+        self.max_sites = site["max_sites"]
+        self.site_name = site["name"]
+
+    def dbu(self, value):
+        units = value * self.units
+        whole = round(units)
+        if abs(units - whole) > 1e-6:
+            raise TemplateError(f"{value} um is not a whole number of database units")
+        return whole
+
+    def um(self, value):
+        return value / self.units
+
+    def value(self, section, key):
+        return self.dbu(self.spec[section][key])
+
+    def pair(self, section, key):
+        low, high = self.spec[section][key]
+        return self.dbu(low), self.dbu(high)
+
+    def rule(self, key):
+        return self.value("rules", key)
+
+    def track(self, layer):
+        tracks = self.spec["tracks"][layer]
+        return self.dbu(tracks["offset"]), self.dbu(tracks["pitch"])
+
+    def column_x(self, column):
+        offset, pitch = self.track("li1")
+        return offset + column * pitch // 2
+
+    def met1_y(self, index):
+        offset, pitch = self.track("met1")
+        return offset + index * pitch
