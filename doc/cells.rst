@@ -1,0 +1,89 @@
+Cells
+=====
+
+Every cell of the library is a wave dynamic differential logic (WDDL) gate built from two static CMOS gates. The true rail computes the function and the false rail its dual on the complemented inputs. In the precharge phase every input pair is 0,0 and so is every output pair. In the evaluate phase exactly one rail of each pair rises. A pair named A has the pins A_T and A_F, and legal inputs are those with no pair at 1,1.
+
+The cells are drawn on the row template of sky130_fd_sc_hs described in :doc:`spec`, from stick files in ``cells/stick`` and hdl21 schematics in ``cells/schematic``.
+
+wddl_and2_1
+-----------
+
+Function
+~~~~~~~~
+
+The true rail is a NAND2 followed by an inverter and the false rail a NOR2 followed by an inverter.
+
+======  ====================
+output  function
+======  ====================
+X_T     A_T & B_T
+X_F     A_F | B_F
+======  ====================
+
+Pins
+~~~~
+
+Pins are li1 bars on li1 tracks. The false pin of each pair stands one track right of its true pin and has the same shape.
+
+=====  =========  =====  ===========  =================
+pin    direction  track  x (um)       bar y (um)
+=====  =========  =====  ===========  =================
+A_T    input      3      1.68         1.210 to 1.750
+A_F    input      4      2.16         1.210 to 1.750
+B_T    input      4      2.16         2.320 to 3.075
+B_F    input      5      2.64         2.320 to 3.075
+X_T    output     8      4.08         0.625 to 2.285
+X_F    output     9      4.56         0.625 to 2.285
+VGND   inout      met1 rail, y -0.245 to 0.245
+VNB    inout      p substrate, no port in the LEF
+VPB    inout      n well, no port in the LEF
+VPWR   inout      met1 rail, y 3.085 to 3.575
+=====  =========  =====  ===========  =================
+
+The A pins reach met1 tracks 1.295 and 1.665, the B pins 2.405 and 2.775, and the X pins 0.925 to 2.035.
+
+Devices
+~~~~~~~
+
+All nfets are 0.47 um wide and all pfets 0.56 um, with L 0.15, so each true input and its false input drive the same gate area and the two output inverters are equal.
+
+=============  =====  ====================  =======================
+device         type   drain, gate, source   role
+=============  =====  ====================  =======================
+nand_nb        nfet   nt, B_T, sn           NAND2 series, top
+nand_na        nfet   sn, A_T, VGND         NAND2 series, bottom
+nand_pb        pfet   nt, B_T, VPWR         NAND2 pull-up
+nand_pa        pfet   nt, A_T, VPWR         NAND2 pull-up
+nor_na         nfet   nf, A_F, VGND         NOR2 pull-down
+nor_nb         nfet   nf, B_F, VGND         NOR2 pull-down
+nor_pa         pfet   sp, A_F, VPWR         NOR2 series, top
+nor_pb         pfet   nf, B_F, sp           NOR2 series, bottom
+inv_nt         nfet   X_T, nt, VGND         true output
+inv_pt         pfet   X_T, nt, VPWR         true output
+inv_nf         nfet   X_F, nf, VGND         false output
+inv_pf         pfet   X_F, nf, VPWR         false output
+dummy_nx       nfet   X_T, VGND, X_F        between the output drains
+dummy_px       pfet   X_T, VPWR, X_F        between the output drains
+dummy_pnf      pfet   nf, VPWR, VPWR        between nf and a supply contact
+=============  =====  ====================  =======================
+
+Layout
+~~~~~~
+
+The cell is 12 sites wide. The n and p strips each hold one diffusion row. NAND2 and NOR2 are interleaved so that A_T and A_F share a VGND node in the n strip and a VPWR node in the p strip, and so that B_T and A_T share the series node sn while A_F and B_F share sp. Pair A takes its poly contacts in the band between the strips. Pair B takes them above the p strip, where its poly runs over the endcaps of pair A's gates.
+
+The output drains lie on adjacent tracks and share one diffusion with a dummy gate between them in each strip, tied to VGND below the n strip and to VPWR above the p strip. The two inverter inputs reach their gates over met1, nt on the track at y 0.925 and nf on the track at y 2.035, because the output bars stand between the NOR2 and the false inverter.
+
+Two things load the rails unequally inside the cell and are left to the charge-balance bench of plan step 9. The node nf carries the drain of dummy_pnf, and the met1 route of nt is 1.2 um longer than that of nf.
+
+Area
+~~~~
+
+==========================================  =====  ==========
+cell                                        sites  area (um2)
+==========================================  =====  ==========
+wddl_and2_1                                 12     19.181
+sky130_fd_sc_hs__and2_1 plus or2_1          10     15.984
+==========================================  =====  ==========
+
+The area of wddl_and2_1 is the figure ``wddl_and2_1.area_um2`` of ``signoff run signoff/wddl.toml``. The kit's figure is the sum of the two cells' SIZE in the platform's merged LEF. The stretch row ``wddl_and2_1_area_target`` is missed by 2 sites and stands in ``signoff/pending``.

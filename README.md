@@ -1,0 +1,41 @@
+# JASPR
+
+JASPR is a quality kit for standard-cell libraries whose cells carry true and false output pairs. It is proven on its own wave dynamic differential logic (WDDL) library for SKY130, drawn on the row template of sky130_fd_sc_hs so that its cells abut the kit's cells and route in the sky130hs platform of OpenROAD-flow-scripts.
+
+The library holds one cell so far, wddl_and2_1. What the plan holds and is not built yet is listed in `signoff/pending`.
+
+## Setting up a machine
+
+Two commands, from the repository root:
+
+    make          # virtual environments, schematic netlists, GDS, LEF and Magic views under build/
+    make test     # pytest, then signoff run signoff/wddl.toml
+
+`make test` builds what `make` builds first. `.ci/run` installs what is missing and runs `make test`.
+
+## Tools
+
+The project needs these on PATH, with `PDK_ROOT` pointing at the process kits (sky130A) and `FLOW_HOME` at OpenROAD-flow-scripts' `flow` folder:
+
+| tool | used for |
+|---|---|
+| python3 (3.11) | the virtual environments `.venv/jaspr` and `.venv/hdl21` |
+| magic | the `.mag` view of each cell |
+| signoff | the project's sign-off: DRC, abutment, LVS, extraction, LEF and the rest |
+| make, rsync | the build, and `make lock` |
+
+`signoff` judges what the project has built and builds nothing itself. Its last line is the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, which is the state of this library until every cell, check and bench of the plan is built.
+
+## Views
+
+| view | source | built | committed |
+|---|---|---|---|
+| schematic netlist | `cells/schematic/wddl.py` (hdl21) | `build/spice/CELL.spice` | `cells/spice/CELL.spice` |
+| layout | `cells/stick/CELL.stick` | `build/gds/CELL.gds`, `build/mag/CELL.mag` | no |
+| abstract | the generator's geometry | `build/lef/CELL.lef` | `lef/CELL.lef` |
+
+`make spice` and `make lef` copy freshly built netlists and abstracts over the committed ones; `signoff run` compares the two (`rebuilt`). `make lock` refreshes `signoff/wddl.limits.toml` from the shared lock.
+
+## Documents
+
+The reference manual is in `doc/`: the specification of the row template and rules (`spec.rst`), the stick format (`stick.rst`), the cells (`cells.rst`) and the design review (`design_review.rst`).
