@@ -19,6 +19,12 @@ class Template:
             raise TemplateError(f"{path}: {error.strerror}") from None
         except tomllib.TOMLDecodeError as error:
             raise TemplateError(f"{path}: {error}") from None
+        try:
+            self._read_site()
+        except KeyError as error:
+            raise TemplateError(f"{path}: no {error.args[0]} in the specification") from None
+
+    def _read_site(self):
         site = self.spec["site"]
         self.units = site["database_units"]
         self.grid = self.dbu(site["grid"])
@@ -37,19 +43,29 @@ class Template:
     def um(self, value):
         return value / self.units
 
+    def entry(self, *keys):
+        node = self.spec
+        for key in keys:
+            if not isinstance(node, dict) or key not in node:
+                raise TemplateError(f"the specification has no {'.'.join(keys)}")
+            node = node[key]
+        return node
+
     def value(self, section, key):
-        return self.dbu(self.spec[section][key])
+        return self.dbu(self.entry(section, key))
 
     def pair(self, section, key):
-        low, high = self.spec[section][key]
+        low, high = self.entry(section, key)
         return self.dbu(low), self.dbu(high)
 
     def rule(self, key):
         return self.value("rules", key)
 
     def track(self, layer):
-        tracks = self.spec["tracks"][layer]
-        return self.dbu(tracks["offset"]), self.dbu(tracks["pitch"])
+        return self.value_of("tracks", layer, "offset"), self.value_of("tracks", layer, "pitch")
+
+    def value_of(self, *keys):
+        return self.dbu(self.entry(*keys))
 
     def column_x(self, column):
         offset, pitch = self.track("li1")

@@ -1,0 +1,300 @@
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from layout.gds import write_gds
+from layout.generate import LAYERS, LayoutError, build
+from layout.lef import write_lef
+from layout.region import Rect, Region
+from layout.stick import parse
+from layout.template import SPEC, Template, TemplateError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+STICK = ROOT / "cells" / "stick" / "wddl_and2_1.stick"
+NETLIST = ROOT / "cells" / "spice" / "wddl_and2_1.spice"
+TEMPLATE = Template()
+
+# row template of sky130_fd_sc_hs, in nm
+SITE_WIDTH = 480
+HEIGHT = 3330
+MAX_SITES = 28
+GRID = 5
+EDGE = 135
+PAIRS = [("A_T", "A_F"), ("B_T", "B_F"), ("X_T", "X_F")]
+
+# the dummies tie their gates off with contacts on their site edges, not on li1 tracks:
+# dummy_nx (VGND) and dummy_px (VPWR) at column 17, dummy_pnf (VPWR) at column 13
+TIES = {("VGND", 17), ("VPWR", 17), ("VPWR", 13)}
+
+
+@pytest.fixture(scope="module")
+def stick():
+    return parse(STICK)
+
+
+@pytest.fixture(scope="module")
+def layout(stick):
+    return build(stick, TEMPLATE)
+
+
+@pytest.fixture(scope="module")
+def written(layout, tmp_path_factory):
+    path = tmp_path_factory.mktemp("gds") / "wddl_and2_1.gds"
+    write_gds(layout, path, TEMPLATE.units)
+    library = db.Layout()
+    library.read(str(path))
+    return library
+
+
+@pytest.fixture(scope="module")
+def lef(layout, tmp_path_factory):
+    path = tmp_path_factory.mktemp("lef") / "wddl_and2_1.lef"
+    write_lef(layout, subckt_ports(), TEMPLATE, path, "tests/test_generate.py")
+    return path.read_text()
+
+
+def build_case(name, template=TEMPLATE):
+    return build(parse(CASES / f"{name}.stick"), template)
+
+
+def spec_copy(tmp_path, old, new):
+    text = SPEC.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "sky130hs.toml"
+    path.write_text(text.replace(old, new))
+    return Template(path)
+
+
+def column(x):
+    offset, pitch = TEMPLATE.track("li1")
+    assert (x - offset) * 2 % pitch == 0, f"x = {x} nm lies on no column"
+    return (x - offset) * 2 // pitch
+
+
+def cut_column(cut):
+    assert (cut.x0 + cut.x1) % 2 == 0
+    return column((cut.x0 + cut.x1) // 2)
+
+
+def contacts(layout):
+    diffusion = layout.region("diff").rects
+    on_diffusion, on_poly = [], []
+    for (layer, net), region in layout.nets.items():
+        if layer == "licon":
+            for cut in region.rects:
+                over = any(cut.overlaps(d) for d in diffusion)
+                (on_diffusion if over else on_poly).append((net, cut_column(cut)))
+    return on_diffusion, on_poly
+
+
+def boxes(written, layer):
+    top = written.top_cell()
+    region = db.Region(top.begin_shapes_rec(written.layer(*LAYERS[layer]))).merged()
+    shapes = set()
+    for polygon in region.each():
+        box = polygon.bbox()
+        shapes.add((box.left, box.bottom, box.right, box.top) if polygon.is_box() else str(polygon))
+    return shapes
+
+
+def subckt_ports():
+    for line in NETLIST.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".SUBCKT", "wddl_and2_1"]:
+            return words[2:]
+    pytest.fail(f"{NETLIST.relative_to(ROOT)} has no .SUBCKT wddl_and2_1")
+
+
+def lef_rects(text):
+    rects = {}
+    section = layer = None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            section = words[1]
+        elif words == ["OBS"]:
+            section = "OBS"
+        elif words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif words[:1] == ["RECT"]:
+            rect = Rect(*(TEMPLATE.dbu(float(word)) for word in words[1:5]))
+            rects.setdefault((section, layer), []).append(rect)
+    return rects
+
+
+# contacts on tracks
+def test_diffusion_contacts_on_li1_tracks(layout):
+    on_diffusion, _ = contacts(layout)
+    assert on_diffusion
+    assert [(net, c) for net, c in on_diffusion if c % 2] == []
+
+
+def test_input_poly_contacts_on_li1_tracks(layout):
+    _, on_poly = contacts(layout)
+    inputs = [pin.name for pin in layout.pins if pin.direction == "INPUT"]
+    assert inputs == ["A_T", "A_F", "B_T", "B_F"]
+    for name in inputs:
+        columns = [c for net, c in on_poly if net == name]
+        assert columns, f"{name} has no poly contact"
+        assert all(c % 2 == 0 for c in columns), f"{name} contacts on columns {columns}"
+
+
+def test_only_dummy_ties_leave_li1_tracks(layout):
+    _, on_poly = contacts(layout)
+    assert {(net, c) for net, c in on_poly if c % 2} == TIES
+
+
+# template
+def test_diffusion_clear_of_side_edges(layout):
+    diffusion = layout.region("diff").rects
+    assert min(r.x0 for r in diffusion) >= EDGE
+    assert max(r.x1 for r in diffusion) <= layout.width - EDGE
+
+
+def test_template_bands_exact(written, layout):
+    width = layout.width
+    assert boxes(written, "nwell") == {(-190, 1660, width + 190, 3520)}
+    assert boxes(written, "nsdm") == {(0, -190, width, 1660)}
+    assert boxes(written, "psdm") == {(0, 1660, width, 3520)}
+    assert boxes(written, "areaid") == {(0, 0, width, HEIGHT)}
+    assert boxes(written, "boundary") == {(0, 0, width, HEIGHT)}
+
+
+def test_rails_full_width(written, layout):
+    width = layout.width
+    assert layout.nets[("met1", "VGND")].merged() == [Rect(0, -245, width, 245)]
+    assert layout.nets[("met1", "VPWR")].merged() == [Rect(0, 3085, width, 3575)]
+    assert {(0, -245, width, 245), (0, 3085, width, 3575)} <= boxes(written, "met1")
+
+
+def test_gds_vertices_on_grid(written):
+    assert written.dbu == pytest.approx(0.001)
+    top = written.top_cell()
+    points = [point
+              for index in written.layer_indexes()
+              for shape in top.shapes(index).each() if not shape.is_text()
+              for point in shape.polygon.each_point_hull()]
+    assert points
+    assert all(type(p.x) is int and type(p.y) is int for p in points)
+    assert [(p.x, p.y) for p in points if p.x % GRID or p.y % GRID] == []
+
+
+@pytest.mark.parametrize("true, false", PAIRS)
+def test_false_pin_one_track_right_of_true(layout, true, false):
+    pins = {pin.name: pin.rect for pin in layout.pins}
+    t = pins[true]
+    assert pins[false] == Rect(t.x0 + SITE_WIDTH, t.y0, t.x1 + SITE_WIDTH, t.y1)
+
+
+def test_width_within_max_sites(stick, layout):
+    assert layout.width == stick.sites * SITE_WIDTH
+    assert stick.sites <= MAX_SITES
+
+
+# generator limits
+def test_max_sites_passes():
+    assert build_case("sites_28").width == MAX_SITES * SITE_WIDTH
+
+
+def test_one_site_over_fails():
+    with pytest.raises(LayoutError, match="29 sites"):
+        build_case("sites_29")
+
+
+def li1_offset(tmp_path, offset):
+    # a strip end reaches 0.125 past its contact centre, so on the stock tracks an end sits
+    # 0.115 or 0.355 from a side edge and never 0.135; the copy moves the li1 tracks instead
+    return spec_copy(tmp_path, 'direction = "vertical"\noffset = 0.24\n',
+                     f'direction = "vertical"\noffset = {offset}\n')
+
+
+def test_diffusion_at_edge_limit_passes(tmp_path):
+    layout = build_case("diffusion_edge", li1_offset(tmp_path, 0.26))
+    assert min(r.x0 for r in layout.region("diff").rects) == EDGE
+
+
+def test_diffusion_past_edge_limit_fails(tmp_path):
+    with pytest.raises(LayoutError, match=":4: diffusion closer to a side edge"):
+        build_case("diffusion_edge", li1_offset(tmp_path, 0.255))
+
+
+def test_npc_at_bottom_limit_passes():
+    layout = build_case("npc_bottom_135")
+    assert min(r.y0 for r in layout.region("npc").rects) == 135
+
+
+def test_npc_past_bottom_limit_fails():
+    with pytest.raises(LayoutError, match="npc closer than 0.135 um"):
+        build_case("npc_bottom_130")
+
+
+def test_via_inside_li1_passes():
+    layout = build_case("via_inside_li1")
+    assert layout.nets[("mcon", "Y")].rects
+
+
+def test_via_outside_li1_fails():
+    with pytest.raises(LayoutError, match=":6: via of Y does not sit inside"):
+        build_case("via_outside_li1")
+
+
+def test_missing_spec_fails(tmp_path):
+    with pytest.raises(TemplateError):
+        Template(tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize("old, new", [
+    pytest.param("[site]\n", "[site\n", id="broken table"),
+    pytest.param("width = 0.48\n", "width = 0.4801\n", id="off the database unit"),
+])
+def test_garbled_spec_fails(tmp_path, old, new):
+    with pytest.raises(TemplateError):
+        spec_copy(tmp_path, old, new)
+
+
+# lef
+def test_lef_pins_follow_subckt_ports(lef):
+    assert re.findall(r"^  PIN (\S+)$", lef, re.M) == subckt_ports()
+
+
+@pytest.mark.parametrize("statement", ["CLASS CORE ;", "SITE unit ;", "SYMMETRY X Y ;"])
+def test_lef_macro_statement(lef, statement):
+    assert f"  {statement}" in lef.splitlines()
+
+
+@pytest.mark.parametrize("name, use", [("VPB", "POWER"), ("VNB", "GROUND")])
+def test_lef_body_pin_has_use_and_no_port(lef, name, use):
+    block = lef.split(f"  PIN {name}\n", 1)[1].split(f"  END {name}\n", 1)[0]
+    assert f"USE {use} ;" in block
+    assert "PORT" not in block
+
+
+def test_lef_obs_holds_li1_outside_pins(lef, layout):
+    rects = lef_rects(lef)
+    pins = Region(r for (section, layer), found in rects.items()
+                  if section != "OBS" and layer == "li1" for r in found)
+    obs = Region(rects[("OBS", "li1")])
+    li1 = layout.region("li1")
+    assert li1.minus(pins).minus(obs).merged() == []
+    assert obs.minus(li1).merged() == []
+
+
+def test_spec_without_site_fails(tmp_path):
+    text = (ROOT / "spec" / "sky130hs.toml").read_text()
+    start = text.index("[site]")
+    end = text.index("[tracks.li1]")
+    spec = tmp_path / "nosite.toml"
+    spec.write_text(text[:start] + text[end:])
+    with pytest.raises(TemplateError, match="site"):
+        Template(spec)
+
+
+def test_spec_without_rule_fails_at_build(tmp_path):
+    text = (ROOT / "spec" / "sky130hs.toml").read_text()
+    spec = tmp_path / "norule.toml"
+    spec.write_text(text.replace("poly_endcap = 0.13\n", ""))
+    with pytest.raises(TemplateError, match="poly_endcap"):
+        build(parse(ROOT / "cells" / "stick" / "wddl_and2_1.stick"), Template(spec))
