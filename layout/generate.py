@@ -75,7 +75,7 @@ class Builder:
     def build(self):
         t = self.t
         if self.stick.sites > t.max_sites:
-            self.fail(0, f"{self.stick.sites} sites is over the template's {t.max_sites}")
+            self.fail(self.stick.line, f"{self.stick.sites} sites is over the template's {t.max_sites}")
         self.template_layers()
         self.rails()
         for strip in self.stick.strips:
@@ -135,6 +135,12 @@ class Builder:
         bottom, top = self.y(strip.bottom, strip.line), self.y(strip.top, strip.line)
         if top - bottom < t.value("devices", "width_min"):
             self.fail(strip.line, "diffusion narrower than the least device width")
+        for gate in strip.gates:
+            if not gate.net:
+                left = next(n for n in strip.nodes if n.column == gate.column - 1)
+                right = next(n for n in strip.nodes if n.column == gate.column + 1)
+                if left.net != right.net:
+                    self.fail(strip.line, f"column {gate.column} has no gate between {left.net} and {right.net}")
         first, last = strip.nodes[0], strip.nodes[-1]
         for end in (first, last):
             if not end.contacted:
@@ -277,6 +283,9 @@ class Builder:
 
     def pin(self, pin):
         t = self.t
+        free_low, free_high = t.value_of("tracks", "met1", "free_low"), t.value_of("tracks", "met1", "free_high")
+        if t.met1_y(pin.low) < free_low or t.met1_y(pin.high) > free_high:
+            self.fail(pin.line, f"pin {pin.name} spans met1 tracks outside the free ones")
         x = self.x(2 * pin.track)
         half = t.rule("li1_width") // 2
         reach = t.rule("mcon") // 2

@@ -1,3 +1,4 @@
+from .generate import LayoutError
 from .region import Region
 
 PORT_ORDER_SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
@@ -14,6 +15,9 @@ def _rect(r, units):
 def lef_text(layout, ports, template):
     units = template.units
     pins = {p.name: p for p in layout.pins}
+    strays = sorted(set(pins) - set(ports))
+    if strays:
+        raise LayoutError(f"{layout.name}: pins {', '.join(strays)} are not ports of the schematic")
     lines = [
         f"MACRO {layout.name}",
         "  CLASS CORE ;",
@@ -31,7 +35,7 @@ def lef_text(layout, ports, template):
                       f"  END {name}"]
             continue
         if name not in pins:
-            raise ValueError(f"{layout.name}: port {name} has no pin shape")
+            raise LayoutError(f"{layout.name}: port {name} of the schematic has no pin")
         pin = pins[name]
         lines += [f"    DIRECTION {pin.direction} ;",
                   f"    USE {pin.use} ;",

@@ -84,6 +84,7 @@ class Stick:
     path: str
     name: str = ""
     sites: int = 0
+    line: int = 0
     strips: list = field(default_factory=list)
     poly: list = field(default_factory=list)
     poly_contacts: list = field(default_factory=list)
@@ -165,6 +166,7 @@ def parse(path):
                 raise StickError(path, number, "cell takes NAME SITES, once")
             stick.name = _net(path, number, words[1])
             stick.sites = _integer(path, number, words[2])
+            stick.line = number
             if stick.sites < 1:
                 raise StickError(path, number, "a cell is at least one site wide")
         elif not stick.name:
@@ -202,8 +204,8 @@ def parse(path):
             if len(words) != 6 or words[2] not in ("input", "output"):
                 raise StickError(path, number, "pin takes NAME input|output TRACK LOW HIGH")
             low, high = (_integer(path, number, w) for w in words[4:6])
-            if high < low:
-                raise StickError(path, number, "a pin's met1 span runs from low to high")
+            if high <= low:
+                raise StickError(path, number, "a pin spans two met1 tracks or more, from low to high")
             stick.pins.append(Pin(_net(path, number, words[1]), words[2],
                                   _integer(path, number, words[3]), low, high, number))
         else:

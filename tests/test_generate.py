@@ -8,7 +8,7 @@ from layout.gds import write_gds
 from layout.generate import LAYERS, LayoutError, build
 from layout.lef import write_lef
 from layout.region import Rect, Region
-from layout.stick import parse
+from layout.stick import StickError, parse
 from layout.template import SPEC, Template, TemplateError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -298,3 +298,40 @@ def test_spec_without_rule_fails_at_build(tmp_path):
     spec.write_text(text.replace("poly_endcap = 0.13\n", ""))
     with pytest.raises(TemplateError, match="poly_endcap"):
         build(parse(ROOT / "cells" / "stick" / "wddl_and2_1.stick"), Template(spec))
+
+
+def test_least_device_width_passes():
+    layout = build_case("least_diffusion")
+    assert layout.region("diff").bbox().y1 - layout.region("diff").bbox().y0 == 420
+
+
+def test_device_under_least_width_fails():
+    with pytest.raises(LayoutError, match=r"narrow_diffusion.stick:4:.*least device width"):
+        build_case("narrow_diffusion")
+
+
+def test_bare_column_between_nets_fails():
+    with pytest.raises(LayoutError, match=r":4: column 3 has no gate between VGND and Y"):
+        build_case("no_gate_between_nets")
+
+
+def test_pin_off_free_tracks_fails():
+    with pytest.raises(LayoutError, match=r":5: pin Y spans met1 tracks outside the free ones"):
+        build_case("pin_off_free_tracks")
+
+
+def test_pin_on_one_track_fails():
+    with pytest.raises(StickError, match=r"pin_one_track.stick:4: a pin spans two met1 tracks"):
+        parse(CASES / "pin_one_track.stick")
+
+
+def test_port_without_pin_fails(layout, tmp_path):
+    with pytest.raises(LayoutError, match="port C_T of the schematic has no pin"):
+        write_lef(layout, subckt_ports()[:6] + ["C_T"] + subckt_ports()[6:], TEMPLATE,
+                  tmp_path / "extra_port.lef", "tests/test_generate.py")
+
+
+def test_pin_without_port_fails(layout, tmp_path):
+    ports = [p for p in subckt_ports() if p != "B_F"]
+    with pytest.raises(LayoutError, match="pins B_F are not ports of the schematic"):
+        write_lef(layout, ports, TEMPLATE, tmp_path / "missing_port.lef", "tests/test_generate.py")
