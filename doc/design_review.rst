@@ -1,0 +1,227 @@
+Design review
+=============
+
+The plan, JASPR architecture, had a design review before design work began.
+The findings, their failing cases and the fixes made to the plan are set out in
+Design review of the architecture. This document keeps them as a table with
+what covers each finding in the project today. Where nothing covers a finding
+yet, the table names the step of JASPR architecture, section Order of work,
+that will add the cover.
+
+Findings
+--------
+
+The last column names a pytest file with the tests that apply, or a drawn check
+of ``signoff run signoff/wddl.toml`` by its name alone. The drawn checks drc,
+abutment (against sky130_fd_sc_hs__nand2_1, dfxtp_1 and fill_1), lvs, pex, lef,
+original and rebuilt run on wddl_and2_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 13 28 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - input capacitance of a pair read 7 to 30% apart at operating bias with
+       equal devices
+     - blocks the mission
+     - judge the AC capacitance with every node at 0 V, report the operating
+       figures without judging them
+     - plan step 6
+   * - R2
+     - stick contacts on site edges, and outer-track diffusion 0.23 from a
+       mirrored neighbour
+     - costs a day or more
+     - columns at x = 0.24 + 0.24 c, no contact on outer tracks, shared
+       diffusion for adjacent drains
+     - ``tests/test_generate.py`` (contacts on tracks, diffusion edge
+       distance), drc and abutment
+   * - R3
+     - evaluate phases with a pair at 0,0 switch nothing, NED near 100%
+     - blocks the mission
+     - complementary assignments only in evaluate, 0,0 only in precharge
+     - plan step 9
+   * - R4
+     - every side state at 5 by 5 takes about 5,000 simulations
+     - breaks the CI limit
+     - 4 by 4 tables for the slowest side state, scalar constraints by
+       bisection
+     - plan step 7
+   * - R5
+     - a planted fault caught by ``jaspr check`` reads as a failed build
+     - blocks the mission
+     - fast ``make layout`` and ``make extract``, check selector, fault command
+       with ``says``
+     - plan steps 5 and 6
+   * - R6
+     - npc 0.20 from the edge meets the kit nand2_1's npc band
+     - breaks a requirement
+     - npc near a side edge only in one band, run to the edge
+     - abutment
+   * - R7
+     - the implant band rule flags about a third of the kit's cells
+     - breaks a requirement
+     - breaks fail everywhere, steps off the template fail only in our own
+       library
+     - plan step 6
+   * - R8
+     - one pass over the vectors misses energy carried from the previous cycle
+     - breaks a requirement
+     - every ordered pair up to 3 input pairs, de Bruijn order, warm-up cycle
+       left out
+     - plan step 9
+   * - R9
+     - an nfet of W 0.36 extracts as a device with no schematic or model
+     - costs a day or more
+     - W 0.42 at least
+     - lvs
+   * - R10
+     - the block flow cannot place every row cell
+     - breaks a requirement
+     - kept gate netlist for the S-box, substitution inserts pre, chk and
+       buffers
+     - plan steps 4 and 10
+   * - R11
+     - the plan misstated the kit's VPB and VNB ports
+     - minor
+     - wording corrected, with the reason for giving them no port
+     - ``tests/test_generate.py`` (well pins in the LEF), lef
+   * - R12
+     - a layout-only pin swap leaves no netlist to characterise
+     - breaks a requirement
+     - two fault entries, one for lvs and one for logic
+     - plan steps 2 and 7
+   * - R13
+     - a neighbour's nwell overhang hides a notch at the shared edge
+     - breaks a requirement
+     - notch fault in the generator's template step, each cell's own bands
+       judged near its edges
+     - plan step 6
+   * - R14
+     - planted faults that snap away, hide under other shapes or match a
+       traceback
+     - breaks a requirement
+     - each fault confirms its damage, ``says`` matches a finding line, no
+       editable install
+     - plan steps 5 and 6
+   * - R15
+     - a value exactly at a limit fails in floating point
+     - breaks a requirement
+     - integer database units and attofarads, ties pass
+     - plan steps 5 and 6
+   * - R16
+     - nothing times the evaluate wave or the precharge hold race
+     - breaks a requirement
+     - OpenSTA on the routed block at tt and ss once Liberty exists
+     - plan step 7
+   * - R17
+     - a same-row tap rule fails inner rows, a wide flop misses the edge-row
+       gaps
+     - breaks a requirement
+     - taps judged through merged nwell, cells at most 28 sites
+     - ``tests/test_generate.py`` (width), taps in plan step 6
+   * - R18
+     - kit labels off the grid would give hundreds of false grid findings
+     - breaks a requirement
+     - labels reported apart from shapes, kit implant steps as notes
+     - plan steps 5 and 11
+   * - R19
+     - bad inputs and failed tools exit like a clean run or a finding
+     - breaks a requirement
+     - exit status 2 with a message for every bad input, every figure printed
+     - plan steps 5 and 9
+   * - R20
+     - the precharge key's polarity and pre's legal inputs
+     - breaks a requirement
+     - ``precharge = "CLK"``, pre's ``legal`` admits 0,0
+     - plan steps 2, 3 and 7
+   * - R21
+     - a pin taken as its whole net breaks the pair rule
+     - blocks the mission
+     - a pin is its access bar on a track, the rest of the net is OBS
+     - ``tests/test_generate.py`` (pair shapes), pairs check in plan step 5,
+       routing in plan step 4
+   * - R22
+     - clock-gated flop outputs hide setup and hold from the sign-off
+     - breaks a requirement
+     - two ff groups, own setup and hold bench
+     - plan step 8
+   * - R23
+     - any kit logic cell in the block stops the routed LVS
+     - breaks a requirement
+     - only WDDL cells, taps and fills, each ERR a port
+     - plan step 4
+   * - R24
+     - block GDS merged with routing on the wrong layers
+     - costs a day or more
+     - explicit LEF/DEF layer map
+     - plan step 4
+   * - R25
+     - measured characterisation, venv and model-load costs exceed the budgets
+     - breaks the CI limit
+     - own characteriser at 5 ps, venvs outside ``build/``, few tests with
+       models
+     - plan steps 7 and 9
+   * - R26
+     - a flop drawn like two kit flops needs about 34 sites
+     - costs a day or more
+     - wider cells kept to inner rows by the floorplan
+     - plan steps 3 and 4
+   * - R27
+     - a hold clamped to 0 is never disturbed 30% short of it
+     - breaks a requirement
+     - holds stated as measured, negative ones included
+     - plan steps 7 and 8
+
+The track and site values that R2 and R17 rest on are compared with the
+platform's ``make_tracks.tcl`` and technology LEF by ``tests/test_spec.py``.
+The schematic netlists that lvs reads come from the netlist writer that
+``tests/test_schematic.py`` exercises. Errors in stick files, which no finding
+concerns, are tested in ``tests/test_stick.py``.
+
+Second review
+-------------
+
+A second review of the plan raised five further cases. None is simulated yet.
+The rule for each is stated in the Row template and rules document, section
+Charge-balance benches, or is left to a step of the plan, and each stands in
+``signoff/pending`` under the row named. The last column is kept for the study
+that will show each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 36 22 18
+
+   * - case
+     - rule or step
+     - pending row
+     - shown by
+   * - output load of the balance benches
+     - one wddl_and2_1 input pin on each output, no added capacitor, NED and
+       NSD judged at that load only
+     - ``plan:bench:load``
+     - not simulated yet
+   * - input charge at operating bias
+     - the rising input charge times VDD is added to each cycle, and the worse
+       of the figures with and without it is reported
+     - ``plan:bench:input_charge``
+     - not simulated yet
+   * - wddl_dff_1 as two ordinary flops
+     - storage that returns to 0,0 before each new pair, or a matched dummy
+       for repeats, with the bench run on the schematic in plan step 3
+     - ``plan:bench:wddl_dff_1_schematic``
+     - not simulated yet
+   * - the wddl_pre_1 bench precharging its inputs
+     - A stays complementary and changes only while PRE is high, so PRE alone
+       precharges, with repeated and changed values
+     - ``plan:bench:wddl_pre_1``
+     - not simulated yet
+   * - CI not running ``jaspr check`` on the built library
+     - ``make test`` runs ``jaspr check`` on the library and the routed DEF
+       once the checks exist, plan steps 5 and 6
+     - ``plan:check:ci``
+     - not simulated yet

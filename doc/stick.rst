@@ -1,0 +1,276 @@
+Stick format
+============
+
+A stick file describes one cell as its designer sketches it, with the
+transistors in diffusion strips, the poly, li1 and met1 wiring along the
+template's tracks, and the cell's pins. It holds no wells, implants, rails,
+enclosures or contact sizes. The generator in ``layout/`` adds these from the
+specification in ``spec/sky130hs.toml`` (see the Row template and rules
+document) and writes the cell's GDS and LEF.
+
+Each cell has its source in ``cells/stick/CELL.stick``. ``make layout`` runs
+``python -m layout`` on every cell of the library, which writes
+``build/gds/CELL.gds`` and ``build/lef/CELL.lef``. The LEF takes its pin order
+from the ``.SUBCKT`` line of ``cells/spice/CELL.spice``, and ``make lef``
+copies the built LEF over the committed one in ``lef/``.
+
+Columns and coordinates
+-----------------------
+
+Positions across the cell are columns. Column c lies at x = 0.24 + 0.24 c, so
+even columns fall on li1 tracks and odd columns fall on site edges. Diffusion
+contacts and pins stand on even columns, gates on odd ones. li1 track k is
+column 2k.
+
+Positions up the cell are given in um for poly, li1 and contacts, and as a
+met1 track index for met1 and vias, counted from the track at the bottom rail
+as in Row template and rules, section Tracks.
+A value in um must be a whole number of database units, and every shape that
+the generator draws must land on the manufacturing grid.
+
+A file is read line by line. Words are separated by blanks, and ``#`` starts a
+comment that runs to the end of the line. The first statement is ``cell``.
+
+Statements
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 62
+
+   * - statement
+     - meaning
+   * - ``cell NAME SITES``
+     - the cell's name and its width in sites, given once
+   * - ``diff KIND BOTTOM TOP COLUMN : TOKENS``
+     - a diffusion strip of kind ``n`` or ``p`` from y = BOTTOM to TOP,
+       starting at the even COLUMN
+   * - ``pcon NET COLUMN,Y [wide]``
+     - a poly contact of NET centred at the column and height
+   * - ``poly NET COLUMN,Y COLUMN,Y ...``
+     - a poly route through the points
+   * - ``li NET COLUMN,Y COLUMN,Y ...``
+     - an li1 route through the points
+   * - ``m1 NET COLUMN,TRACK COLUMN,TRACK ...``
+     - a met1 route through the points
+   * - ``via NET COLUMN,TRACK``
+     - an mcon from NET's li1 to met1
+   * - ``contact KIND COLUMN BOTTOM TOP``
+     - the height range for the diffusion contacts at COLUMN on strips of
+       KIND
+   * - ``pin NAME input|output TRACK LOW HIGH``
+     - a signal pin on li1 track TRACK, spanning met1 tracks LOW to HIGH
+
+The generator draws the template first (boundary, areaid, wells, implants and
+rails), then in order the strips with their contacts, the gates, the poly
+contacts, the poly, li1 and met1 routes, the vias, the npc, the notch fill and
+last the pins.
+
+Diffusion strips
+----------------
+
+The tokens of a strip alternate between nodes and gates, one per column,
+beginning and ending with a node. Nodes therefore fall on even columns and
+gates on odd ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - token
+     - meaning
+   * - ``NET`` on a node
+     - a contacted node of NET
+   * - ``(NET)`` on a node
+     - a node with no contact, such as the inner node of a series stack. The
+       name is for the reader and is not checked.
+   * - ``NET`` on a gate
+     - a transistor whose gate is NET
+   * - ``-`` on a gate
+     - no gate. The diffusion runs on, so the nodes on either side are one
+       node and should carry the same net.
+
+The strip's diffusion runs from the contact enclosure of its first node to that
+of its last, and both end nodes must be contacted. Its height TOP minus BOTTOM
+is the width W of every transistor in it and must be at least the least device
+width. The strip must keep the specification's distance from both side edges,
+which rules out a contact on the outermost tracks.
+
+At each contacted node the generator places as many licons as fit between the
+diffusion's end enclosures at licon spacing, centres them, and covers them with
+an li1 pad. A VGND node on an n strip or a VPWR node on a p strip also gets an
+li1 stub from its pad to the rail, so rail contacts need no route of their own.
+
+Gates
+-----
+
+Each gate column gets a poly line of the poly width over its strip, with the end
+cap beyond the diffusion on both sides. When every gate in a column belongs to
+one net, as in an inverter's n and p devices, the generator draws one line from
+the lowest strip to the highest, joined across the band between them. When the
+column holds different nets, such as a dummy tied to VGND in the n strip and to
+VPWR in the p strip, each strip gets its own piece.
+
+Poly contacts
+-------------
+
+``pcon`` places a licon with a poly pad and an li1 pad around it. A plain
+contact is tall, with poly and li1 pads longer in y, which suits a contact on
+a pin's track. With ``wide`` both pads are longer in x, which suits a contact
+on a gate column or a short horizontal stub. Each contact also carries
+npc, which the generator merges as described below. The contact's distance to
+diffusion is the author's to keep (Row template and rules, section Poly
+contacts).
+
+Routes
+------
+
+``poly``, ``li`` and ``m1`` draw centre-line paths through their points. Each
+segment must be horizontal or vertical. A segment is drawn as a rectangle of the
+layer's width, extended by half the width past both of its points, so that
+joined segments meet without a notch and a route ending on a contact covers its
+centre. Points of poly and li routes give y in um, points of m1 routes give a
+met1 track.
+
+A route carries its net, so a poly route from a gate to a contact joins them,
+and an li route joins contact pads.
+
+Vias
+----
+
+``via`` places an mcon at the column and met1 track, with a met1 pad of the
+technology LEF's L1M1_PR size. The mcon must lie wholly inside li1 of the same
+net drawn by contacts, poly contacts or li routes. Pins are drawn after the
+vias, so a pin's bar alone does not hold a via.
+
+Contact ranges
+--------------
+
+By default a node's contacts fill the strip's height inside the diffusion's end
+enclosures. ``contact`` narrows them at one column to the range BOTTOM to TOP,
+for instance to keep the contact's li1 pad clear of a poly contact or a route.
+The range must stay inside the diffusion's contact enclosure and hold at least
+one licon. It applies to every strip of that kind at that column.
+
+Pins
+----
+
+``pin`` draws the pin's access bar on li1 track TRACK, of li1 width, from half
+an mcon below met1 track LOW to half an mcon above met1 track HIGH. The
+generator then grows the bar along its track over every piece of the same net's
+li1 that overlaps it and covers the bar's full width, repeating until nothing
+more is added. A poly contact, a drain's contact pad or an li route that lies on
+the pin's track therefore becomes part of the pin. The net's li1 elsewhere stays
+plain li1 and goes into the LEF's OBS.
+
+The bar is drawn on li1 and on li1 pin purpose and labelled with the pin's name
+at its centre. ``input`` or ``output`` becomes its LEF direction. Every signal
+port of the cell's schematic netlist needs a pin, and the LEF writer stops on a
+port that has none. A pin whose name is not a port is left out of the LEF.
+
+The generator does not check that a pin spans two free met1 tracks with room
+for an L1M1_PR pad at each, nor that a pair's pins have the same shape. These
+are rules of the pins (Row template and rules, section Pins).
+
+npc
+---
+
+Each poly contact's npc is the licon grown by the npc enclosure. The generator
+merges pieces that stand closer than the npc spacing into one, so that no npc
+spacing fault arises inside the cell. Every merged piece must keep half the npc
+spacing from the top and bottom edges. A piece that comes within the side-edge
+distance of either side edge must lie inside the side band, and it is then
+widened to the full band and run to that edge. A piece that breaks either rule
+stops the build.
+
+Notch fill
+----------
+
+A designer merges nearby shapes of one net by hand. The generator does the same
+for poly, li1 and met1, closing each net's shapes by half the layer's spacing.
+This fills every gap and notch narrower than the spacing between shapes of the
+same net. Shapes of different nets are left as drawn, and their spacing is left
+to DRC. The pin bars are drawn after the fill.
+
+Filling poly over diffusion would make a new transistor. The generator compares
+the gate areas before and after the fill and stops if they differ.
+
+Errors
+------
+
+A fault in a stick file stops the run at the first error. ``python -m layout``
+prints the error to standard error as ``error: FILE:LINE: message``, or as
+``error: FILE: message`` where no line applies, and exits with status 1. Cells
+listed before the faulty one have already been written. The table gives the
+LINE that each error names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - LINE
+     - error
+   * - the statement's line, while parsing
+     - an unknown statement, a missing or malformed field, a number or name
+       that does not read, a strip of the wrong shape, a slanted route segment,
+       a pin whose span runs downward
+   * - the statement's line, while drawing
+     - a strip narrower than the least device width or too near a side edge,
+       an end node with no contact, a contact with no room for a licon, a
+       contact range outside its diffusion, a height off the database grid, a
+       via outside its net's li1
+   * - 0, the file as a whole
+     - an unreadable file, a file with no ``cell`` or no strip, a cell wider
+       than the site limit
+   * - none, the file alone
+     - an npc piece that breaks its edge rules, a notch fill that would add a
+       gate, a shape off the manufacturing grid, a ``cell`` that names another
+       cell than the file's name, a schematic netlist with no ``.SUBCKT`` for
+       the cell
+
+Example
+-------
+
+From ``cells/stick/wddl_and2_1.stick``:
+
+.. code-block:: text
+
+   cell wddl_and2_1 12
+
+   diff n 0.595 1.065 2 : nt B_T (sn) A_T VGND - VGND A_F nf B_F VGND - VGND nt X_T VGND X_F nf VGND
+   diff p 1.84 2.40 2 : VPWR B_T nt A_T VPWR - (VPWR) A_F (sp) B_F nf VPWR VPWR nt X_T VPWR X_F nf VPWR
+
+   pcon A_T 6,1.42
+   poly A_T 5,1.42 6,1.42
+   pcon A_F 8,1.42
+   poly A_F 8,1.42 9,1.42
+   pin A_T input 3 3 4
+   pin A_F input 4 3 4
+
+   li X_T 16,0.79 16,2.12
+   li X_F 18,0.79 18,2.12
+   pin X_T output 8 2 5
+   pin X_F output 9 2 5
+
+   pcon VGND 17,0.32 wide
+   poly VGND 17,0.32 17,0.60
+   li VGND 17,0.32 17,0
+
+The cell is 12 sites wide. Both strips start at column 2, the first track
+inside the outer one. The n strip holds the true rail's NAND2 (drain ``nt``,
+gates B_T and A_T, stack node ``sn``), the false rail's NOR2 (gates A_F and
+B_F into ``nf``) and the n devices of the two output inverters. The ``-``
+columns carry no gate and join the supply nodes on either side through the
+diffusion. The p strip holds the matching p devices and a dummy at column 13
+tied to VPWR. Gates A_T, B_T, A_F, B_F, ``nt`` and ``nf`` join across the band.
+
+Pair A takes tall poly contacts on tracks 3 and 4, the pins' own tracks,
+reached from gate columns 5 and 9 by short poly stubs. Both pins span met1
+tracks 3 and 4, and A_F is A_T moved one track right.
+
+The output drains X_T and X_F stand on adjacent tracks 8 and 9 and share one
+diffusion with the dummy gate at column 17 between them. The li routes along
+those tracks join each output's n and p drains, and each pin bar grows over its
+route and contact pads. The dummy is tied to VGND in the n strip by a wide
+contact below the ends of the output bars, and to VPWR in the p strip by one
+above them, so its poly is split at the band.
