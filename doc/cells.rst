@@ -74,7 +74,12 @@ The cell is 12 sites wide. The n and p strips each hold one diffusion row. NAND2
 
 The output drains lie on adjacent tracks and share one diffusion with a dummy gate between them in each strip, tied to VGND below the n strip and to VPWR above the p strip. The two inverter inputs reach their gates over met1, nt on the track at y 0.925 and nf on the track at y 2.035, because the output bars stand between the NOR2 and the false inverter.
 
-Two things load the rails unequally inside the cell and are left to the charge-balance bench of plan step 9. The node nf carries the drain of dummy_pnf, and the met1 route of nt is 1.2 um longer than that of nf.
+Balance
+~~~~~~~
+
+Two things load the rails unequally inside the cell. The node nf carries the drain of dummy_pnf, and the met1 route of nt is 1.2 um longer than that of nf.
+
+The charge-balance bench of plan step 9 is not built. A study at tt on the extracted cell, ``benches/study/output_load.spice``, reads a cycle energy of 24.1 fJ with NED 13.3% and NSD 5.0% when each output drives one wddl_and2_1 input pin, against the specification's 5% and 1.5%. In the same deck's run with no load, the cycles with A at 0 and B at 1 after another assignment draw the most, 20.3 to 20.5 fJ against a mean of 18.1 fJ. The cell is not balanced yet, and its rows stand in ``signoff/pending``.
 
 Area
 ~~~~

@@ -186,11 +186,13 @@ concerns, are tested in ``tests/test_stick.py``.
 Second review
 -------------
 
-A second review of the plan raised five further cases. None is simulated yet.
-The rule for each is stated in the Row template and rules document, section
-Charge-balance benches, or is left to a step of the plan, and each stands in
-``signoff/pending`` under the row named. The last column is kept for the study
-that will show each case.
+A second review of the plan raised five further cases. The parts they concern
+are not built yet, so the rule for each is stated in the Row template and rules
+document, section Charge-balance benches, or is left to a step of the plan, and
+each stands in ``signoff/pending`` under the row named. The first four were
+each shown by a short study at tt in ``benches/study`` (``make -C
+benches/study``), with ideal 50 ps input ramps, 2 ns phases, a 1 ps step and 16
+cycles after one warm-up cycle. The fifth needs no simulation.
 
 .. list-table::
    :header-rows: 1
@@ -204,24 +206,33 @@ that will show each case.
      - one wddl_and2_1 input pin on each output, no added capacitor, NED and
        NSD judged at that load only
      - ``plan:bench:load``
-     - not simulated yet
+     - ``output_load.spice`` on the extracted wddl_and2_1: NED 17.2% and NSD
+       6.7% with no load, 3.4% and 1.2% with 25 fF on each output, 13.3% and
+       5.0% with one wddl_and2_1 input pin on each output. The spread is about
+       3.5 fJ under every load
    * - input charge at operating bias
      - the rising input charge times VDD is added to each cycle, and the worse
        of the figures with and without it is reported
      - ``plan:bench:input_charge``
-     - not simulated yet
+     - ``input_charge.spice``, pin load: the inputs draw 10.5 to 12.0 fJ a
+       cycle with the data, and NED moves from 13.3% to 7.9% when that term is
+       added, so the two figures differ
    * - wddl_dff_1 as two ordinary flops
      - storage that returns to 0,0 before each new pair, or a matched dummy
        for repeats, with the bench run on the schematic in plan step 3
      - ``plan:bench:wddl_dff_1_schematic``
-     - not simulated yet
+     - ``two_flops.spice``, two sky130_fd_sc_hd__dfxtp_1 as a stand-in: 35.0 fJ
+       in cycles that repeat the data against 78.0 fJ in cycles that change
+       it, NED 55% and NSD 38%
    * - the wddl_pre_1 bench precharging its inputs
      - A stays complementary and changes only while PRE is high, so PRE alone
        precharges, with repeated and changed values
      - ``plan:bench:wddl_pre_1``
-     - not simulated yet
+     - ``pre_stand_in.spice``, an inverter and a NOR2 with PRE on each rail:
+       NED 0.09% with A precharged to 0,0, against 49% with A complementary
+       throughout (6.0 fJ on repeats, 11.8 fJ on changes)
    * - CI not running ``jaspr check`` on the built library
      - ``make test`` runs ``jaspr check`` on the library and the routed DEF
        once the checks exist, plan steps 5 and 6
      - ``plan:check:ci``
-     - not simulated yet
+     - no simulation, a gap in what CI runs
