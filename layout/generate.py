@@ -1,6 +1,7 @@
 from dataclasses import dataclass, field
 
 from .region import Rect, Region
+from .template import TemplateError
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "poly": (66, 20), "licon": (66, 44),
@@ -69,7 +70,7 @@ class Builder:
     def y(self, value, line):
         try:
             return self.t.dbu(value)
-        except Exception:
+        except TemplateError:
             self.fail(line, f"{value} is off the database grid")
 
     def build(self):
@@ -108,8 +109,9 @@ class Builder:
             self.layout.add(layer, Rect(0, bottom, w, top))
         self.layout.add("areaid", Rect(0, 0, w, h))
         self.layout.add("boundary", Rect(0, 0, w, h))
-        self.layout.labels.append(Label("VPB", "nwell", w // 2, high - t.value("wells", "nwell_overhang")))
-        self.layout.labels.append(Label("VNB", "pwell", w // 2, t.value("wells", "nwell_overhang")))
+        # well labels sit clear of the cell's own diffusion, on the rails' centre lines
+        self.layout.labels.append(Label("VPB", "nwell", w // 2, h))
+        self.layout.labels.append(Label("VNB", "pwell", w // 2, 0))
 
     def rails(self):
         t, w, h = self.t, self.width, self.t.height
