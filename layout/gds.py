@@ -13,7 +13,7 @@ def write_gds(layout, path, units):
     cell = library.new_cell(layout.name)
     for layer, region in sorted(layout.shapes.items()):
         number, datatype = LAYERS[layer]
-        for r in region.merged():
+        for r in region.cover():
             cell.add(gdstk.rectangle((r.x0 / units, r.y0 / units), (r.x1 / units, r.y1 / units),
                                      layer=number, datatype=datatype))
     for label in layout.labels:

@@ -47,7 +47,7 @@ def lef_text(layout, ports, template):
     lines.append("  OBS")
     for layer in ("li1", "mcon", "met1"):
         covered = Region([p.rect for p in layout.pins if p.layer == layer])
-        rest = layout.region(layer).merge().minus(covered).merged()
+        rest = layout.region(layer).merge().minus(covered).cover()
         if rest:
             lines.append(f"    LAYER {layer} ;")
             lines += [f"      {_rect(r, units)}" for r in rest]

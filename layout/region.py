@@ -79,6 +79,33 @@ class Region:
                 out.append(r)
         return sorted(Rect(*r) for r in out)
 
+    def cover(self):
+        """Rectangles whose union is the region, each grown as far as it goes, for written views."""
+        if not self.rects:
+            return []
+        xs, ys, filled = self._cells()
+        left = set(filled)
+        out = []
+        while left:
+            i, j = min(left, key=lambda cell: (cell[1], cell[0]))
+            best = None
+            for first in ("right", "up"):
+                i1, j1 = i + 1, j + 1
+                for step in (first, "up" if first == "right" else "right"):
+                    if step == "right":
+                        while all((i1, k) in filled for k in range(j, j1)):
+                            i1 += 1
+                    else:
+                        while all((k, j1) in filled for k in range(i, i1)):
+                            j1 += 1
+                area = (xs[i1] - xs[i]) * (ys[j1] - ys[j])
+                if best is None or area > best[0]:
+                    best = (area, i1, j1)
+            _, i1, j1 = best
+            out.append(Rect(xs[i], ys[j], xs[i1], ys[j1]))
+            left -= {(a, b) for a in range(i, i1) for b in range(j, j1)}
+        return sorted(out)
+
     def minus(self, other):
         if not self.rects:
             return Region()

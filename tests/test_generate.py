@@ -335,3 +335,15 @@ def test_pin_without_port_fails(layout, tmp_path):
     ports = [p for p in subckt_ports() if p != "B_F"]
     with pytest.raises(LayoutError, match="pins B_F are not ports of the schematic"):
         write_lef(layout, ports, TEMPLATE, tmp_path / "missing_port.lef", "tests/test_generate.py")
+
+
+def test_written_cover_is_each_layer_exactly(layout):
+    for name, region in layout.shapes.items():
+        cover = Region(region.cover())
+        assert not cover.minus(region), name
+        assert not region.minus(cover), name
+
+
+def test_cover_of_an_l_shape():
+    shape = Region([Rect(0, 0, 100, 20), Rect(0, 0, 20, 100)])
+    assert sorted(shape.cover()) == [Rect(0, 0, 20, 100), Rect(20, 0, 100, 20)]
