@@ -346,4 +346,4 @@ def test_written_cover_is_each_layer_exactly(layout):
 
 def test_cover_of_an_l_shape():
     shape = Region([Rect(0, 0, 100, 20), Rect(0, 0, 20, 100)])
-    assert sorted(shape.cover()) == [Rect(0, 0, 20, 100), Rect(20, 0, 100, 20)]
+    assert shape.cover() == [Rect(0, 0, 100, 20), Rect(0, 20, 20, 100)]
