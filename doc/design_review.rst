@@ -78,7 +78,7 @@ original and rebuilt run on wddl_and2_1.
      - an nfet of W 0.36 extracts as a device with no schematic or model
      - costs a day or more
      - W 0.42 at least
-     - lvs
+     - lvs; ``tests/test_generate.py`` (a strip under 0.42 fails, 0.42 passes)
    * - R10
      - the block flow cannot place every row cell
      - breaks a requirement

@@ -168,8 +168,9 @@ at its centre. ``input`` or ``output`` becomes its LEF direction. Every signal
 port of the cell's schematic netlist needs a pin, and the LEF writer stops on a
 port that has none. A pin whose name is not a port is left out of the LEF.
 
-The generator does not check that a pin spans two free met1 tracks with room
-for an L1M1_PR pad at each, nor that a pair's pins have the same shape. These
+The generator checks that a pin spans two met1 tracks or more, all of them
+free of the rails. It does not check that the L1M1_PR pad at each crossing
+clears the cell's other met1, nor that a pair's pins have the same shape. These
 are rules of the pins (Row template and rules, section Pins).
 
 npc
@@ -213,20 +214,21 @@ LINE that each error names.
    * - the statement's line, while parsing
      - an unknown statement, a missing or malformed field, a number or name
        that does not read, a strip of the wrong shape, a slanted route segment,
-       a pin whose span runs downward
+       a pin that spans fewer than two met1 tracks
    * - the statement's line, while drawing
      - a strip narrower than the least device width or too near a side edge,
        an end node with no contact, a contact with no room for a licon, a
        contact range outside its diffusion, a height off the database grid, a
-       via outside its net's li1
+       via outside its net's li1, a column with no gate between two nets, a
+       pin on met1 tracks that are not free, a cell wider than the site limit
+       (at its ``cell`` line)
    * - 0, the file as a whole
-     - an unreadable file, a file with no ``cell`` or no strip, a cell wider
-       than the site limit
+     - an unreadable file, a file with no ``cell`` or no strip
    * - none, the file alone
      - an npc piece that breaks its edge rules, a notch fill that would add a
        gate, a shape off the manufacturing grid, a ``cell`` that names another
        cell than the file's name, a schematic netlist with no ``.SUBCKT`` for
-       the cell
+       the cell, a schematic port with no pin, a pin that is no schematic port
 
 Example
 -------
