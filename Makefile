@@ -1,6 +1,8 @@
 CELLS := wddl_and2_1
 PYTHON := .venv/jaspr/bin/python
 HDL21 := .venv/hdl21/bin/python
+JASPR_STAMP := .venv/jaspr/installed
+HDL21_STAMP := .venv/hdl21/installed
 SIGNOFF := signoff/wddl.toml
 
 .PHONY: all venv venv-jaspr venv-hdl21 netlists spice layout lef mag test pytest signoff extract lock clean
@@ -9,15 +11,16 @@ all: netlists layout mag
 
 # virtual environments
 venv: venv-jaspr venv-hdl21
-venv-jaspr: $(PYTHON)
-venv-hdl21: $(HDL21)
+venv-jaspr: $(JASPR_STAMP)
+venv-hdl21: $(HDL21_STAMP)
 
-$(PYTHON): pyproject.toml
+# the interpreters are links out of the tree, so stamps mark a finished install
+$(JASPR_STAMP): pyproject.toml
 	python3 -m venv .venv/jaspr
 	$(PYTHON) -m pip install --quiet ".[test]"
 	touch $@
 
-$(HDL21): cells/schematic/requirements.txt
+$(HDL21_STAMP): cells/schematic/requirements.txt
 	python3 -m venv .venv/hdl21
 	$(HDL21) -m pip install --quiet -r cells/schematic/requirements.txt
 	touch $@
@@ -25,14 +28,14 @@ $(HDL21): cells/schematic/requirements.txt
 # schematic netlists
 netlists: $(CELLS:%=build/spice/%.spice)
 
-build/spice/%.spice: cells/schematic/wddl.py cells/schematic/netlist.py cells/schematic/spicefix.py | $(HDL21)
+build/spice/%.spice: cells/schematic/wddl.py cells/schematic/netlist.py cells/schematic/spicefix.py | $(HDL21_STAMP)
 	$(HDL21) cells/schematic/netlist.py $* $@
 
 spice: netlists
 	cp $(CELLS:%=build/spice/%.spice) cells/spice/
 
 # layout and abstracts
-layout: | $(PYTHON)
+layout: | $(JASPR_STAMP)
 	$(PYTHON) -m layout $(CELLS)
 
 lef: layout
@@ -44,7 +47,7 @@ mag: layout
 # checks
 test: all pytest signoff
 
-pytest: | $(PYTHON)
+pytest: | $(JASPR_STAMP)
 	$(PYTHON) -m pytest -q
 
 signoff:

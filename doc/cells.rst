@@ -32,15 +32,15 @@ A_T    input      3      1.68         1.210 to 1.750
 A_F    input      4      2.16         1.210 to 1.750
 B_T    input      4      2.16         2.320 to 3.075
 B_F    input      5      2.64         2.320 to 3.075
-X_T    output     8      4.08         0.625 to 2.285
-X_F    output     9      4.56         0.625 to 2.285
+X_T    output     8      4.08         0.665 to 2.285
+X_F    output     9      4.56         0.665 to 2.285
 VGND   inout      met1 rail, y -0.245 to 0.245
 VNB    inout      p substrate, no port in the LEF
 VPB    inout      n well, no port in the LEF
 VPWR   inout      met1 rail, y 3.085 to 3.575
 =====  =========  =====  ===========  =================
 
-The A pins reach met1 tracks 1.295 and 1.665, the B pins 2.405 and 2.775, and the X pins 0.925 to 2.035.
+The A pins reach met1 tracks 1.295 and 1.665, the B pins 2.405 and 2.775, and the X pins 0.925 to 1.665. The met1 track at 2.035 crosses the X pins too, but the route of nf takes it.
 
 Devices
 ~~~~~~~
@@ -74,12 +74,24 @@ The cell is 12 sites wide. The n and p strips each hold one diffusion row. NAND2
 
 The output drains lie on adjacent tracks and share one diffusion with a dummy gate between them in each strip, tied to VGND below the n strip and to VPWR above the p strip. The two inverter inputs reach their gates over met1, nt on the track at y 0.925 and nf on the track at y 2.035, because the output bars stand between the NOR2 and the false inverter.
 
+Pair B's true poly runs 1.2 um from its gate to its contact, its false poly 0.24 um. B_F carries a further 0.72 um of poly over the p strip, at y 3.14, so that both pins see the same wiring.
+
 Balance
 ~~~~~~~
 
-Two things load the rails unequally inside the cell. The node nf carries the drain of dummy_pnf, and the met1 route of nt is 1.2 um longer than that of nf.
+``benches/study/pin_capacitance.spice`` measures each pin's capacitance on the extracted cell by AC analysis at tt, with every other pin, supply and well at 0 V.
 
-The charge-balance bench of plan step 9 is not built. A study at tt on the extracted cell, ``benches/study/output_load.spice``, reads a cycle energy of 24.1 fJ with NED 13.3% and NSD 5.0% when each output drives one wddl_and2_1 input pin, against the specification's 5% and 1.5%. In the same deck's run with no load, the cycles with A at 0 and B at 1 after another assignment draw the most, 20.3 to 20.5 fJ against a mean of 18.1 fJ. The cell is not balanced yet, and its rows stand in ``signoff/pending``.
+====  ==========  ==========  ==========
+pair  true (aF)   false (aF)  difference
+====  ==========  ==========  ==========
+A     1126        1129        0.2%
+B     1405        1409        0.3%
+X     1499        1528        1.9%
+====  ==========  ==========  ==========
+
+Without its stub, B_F read 1253 aF, 10.8% below B_T. The difference of the X pair lies in the devices, since the wiring capacitance of X_T and X_F, summed from the capacitors of ``build/extracted/wddl_and2_1.spice``, is 278 and 280 aF. Two things still load the internal nodes unequally. The node nf carries the drain of dummy_pnf, and the met1 route of nt is 0.96 um longer than that of nf.
+
+The charge-balance bench of plan step 9 is not built. A study at tt on the extracted cell, ``benches/study/output_load.spice``, reads a cycle energy of 24.1 fJ with NED 13.2% and NSD 5.0% when each output drives one wddl_and2_1 input pin, against the specification's 5% and 1.5%. In the same deck's run with no load, a cycle with A at 0 and B at 1 draws 20.3 to 20.5 fJ after another assignment and 19.1 fJ after itself, against 17.0 to 18.0 fJ for the other assignments. Both series nodes move in that assignment. sn charges through B_T's nfet when it was low, and sp discharges through B_F's pfet and charges again in precharge. Both nodes sit next to pair A's devices, which the layout puts at the supply end of each stack so that A_T and A_F can share their supply nodes. A different stack order on one rail, or series nodes that reset in precharge, are the remedies to try in plan step 9. The cell is not balanced yet, and its rows stand in ``signoff/pending``.
 
 Area
 ~~~~
@@ -91,4 +103,4 @@ wddl_and2_1                                 12     19.181
 sky130_fd_sc_hs__and2_1 plus or2_1          10     15.984
 ==========================================  =====  ==========
 
-The area of wddl_and2_1 is the figure ``wddl_and2_1.area_um2`` of ``signoff run signoff/wddl.toml``. The kit's figure is the sum of the two cells' SIZE in the platform's merged LEF. The stretch row ``wddl_and2_1_area_target`` is missed by 2 sites and stands in ``signoff/pending``.
+The area of wddl_and2_1 is the figure ``wddl_and2_1.area_um2`` of ``signoff run signoff/wddl.toml``. The kit's figure is the sum of the two cells' SIZE in the platform's merged LEF. The stretch row ``wddl_and2_1_area_target`` is missed by 2 sites and stands in ``signoff/pending``. ``signoff run`` judges that row on the bounding box of the GDS, 23.45 um2, which takes in the nwell overhang and the rails below and above the cell box, so it reads higher than the kit's cell boxes that the row compares with.

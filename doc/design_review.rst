@@ -186,7 +186,7 @@ concerns, are tested in ``tests/test_stick.py``.
 Second review
 -------------
 
-A second review of the plan raised five further cases. The parts they concern
+The issue "Cases from a second review of the plan" raised five further cases. The parts they concern
 are not built yet, so the rule for each is stated in the Row template and rules
 document, section Charge-balance benches, or is left to a step of the plan, and
 each stands in ``signoff/pending`` under the row named. The first four were
@@ -207,7 +207,7 @@ cycles after one warm-up cycle. The fifth needs no simulation.
        NSD judged at that load only
      - ``plan:bench:load``
      - ``output_load.spice`` on the extracted wddl_and2_1: NED 17.2% and NSD
-       6.7% with no load, 3.4% and 1.2% with 25 fF on each output, 13.3% and
+       6.7% with no load, 3.4% and 1.2% with 25 fF on each output, 13.2% and
        5.0% with one wddl_and2_1 input pin on each output. The spread is about
        3.5 fJ under every load
    * - input charge at operating bias
@@ -215,7 +215,7 @@ cycles after one warm-up cycle. The fifth needs no simulation.
        of the figures with and without it is reported
      - ``plan:bench:input_charge``
      - ``input_charge.spice``, pin load: the inputs draw 10.5 to 12.0 fJ a
-       cycle with the data, and NED moves from 13.3% to 7.9% when that term is
+       cycle with the data, and NED moves from 13.2% to 6.5% when that term is
        added, so the two figures differ
    * - wddl_dff_1 as two ordinary flops
      - storage that returns to 0,0 before each new pair, or a matched dummy

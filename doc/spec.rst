@@ -6,8 +6,9 @@ cells abut the kit's cells and route in the sky130hs platform of
 OpenROAD-flow-scripts. This document states the template, the devices and the
 drawn rules that the layout generator in ``layout/`` builds to and that
 ``jaspr check`` judges. ``spec/sky130hs.toml`` is the one machine-readable copy
-of these values, and the key column of each table names its entry there. All
-lengths are in um.
+of these values, and the key column of each table names its entry there. The
+kit's GDS layer numbers are not part of the template and stand in
+``layout/generate.py``. All lengths are in um.
 
 Library and site
 ----------------

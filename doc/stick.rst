@@ -166,12 +166,13 @@ plain li1 and goes into the LEF's OBS.
 The bar is drawn on li1 and on li1 pin purpose and labelled with the pin's name
 at its centre. ``input`` or ``output`` becomes its LEF direction. Every signal
 port of the cell's schematic netlist needs a pin, and the LEF writer stops on a
-port that has none. A pin whose name is not a port is left out of the LEF.
+port that has none, and on a pin whose name is no port.
 
 The generator checks that a pin spans two met1 tracks or more, all of them
-free of the rails. It does not check that the L1M1_PR pad at each crossing
-clears the cell's other met1, nor that a pair's pins have the same shape. These
-are rules of the pins (Row template and rules, section Pins).
+free of the rails, and that an L1M1_PR pad at each crossing of the span keeps
+the met1 spacing from every other met1 shape of the cell. It does not check
+that a pair's pins have the same shape, which is a rule of the pins (Row
+template and rules, section Pins).
 
 npc
 ---
@@ -220,7 +221,8 @@ LINE that each error names.
        an end node with no contact, a contact with no room for a licon, a
        contact range outside its diffusion, a height off the database grid, a
        via outside its net's li1, a column with no gate between two nets, a
-       pin on met1 tracks that are not free, a cell wider than the site limit
+       pin on met1 tracks that are not free or with no room for an L1M1_PR pad
+       on one of them, a cell wider than the site limit
        (at its ``cell`` line)
    * - 0, the file as a whole
      - an unreadable file, a file with no ``cell`` or no strip

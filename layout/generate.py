@@ -110,8 +110,8 @@ class Builder:
         self.layout.add("areaid", Rect(0, 0, w, h))
         self.layout.add("boundary", Rect(0, 0, w, h))
         # well labels sit clear of the cell's own diffusion, on the rails' centre lines
-        self.layout.labels.append(Label("VPB", "nwell", w // 2, h))
-        self.layout.labels.append(Label("VNB", "pwell", w // 2, 0))
+        self.layout.labels.append(Label("VPB", "nwell", self.snap(w // 2), h))
+        self.layout.labels.append(Label("VNB", "pwell", self.snap(w // 2), 0))
 
     def rails(self):
         t, w, h = self.t, self.width, self.t.height
@@ -130,7 +130,7 @@ class Builder:
             self.layout.pins.append(PinShape(net, "INOUT", "met1", Rect(0, low, w, high),
                                              "GROUND" if net == "VGND" else "POWER"))
             self.layout.add("met1_pin", inside)
-            self.layout.labels.append(Label(net, "met1", w // 2, (inside.y0 + inside.y1) // 2))
+            self.layout.labels.append(Label(net, "met1", self.snap(w // 2), self.snap((inside.y0 + inside.y1) // 2)))
 
     def strip(self, strip):
         t = self.t
@@ -305,7 +305,25 @@ class Builder:
                     grown = True
         self.layout.pins.append(PinShape(pin.name, pin.direction.upper(), "li1", bar))
         self.layout.add("li1_pin", bar)
-        self.layout.labels.append(Label(pin.name, "li1", x, (bar.y0 + bar.y1) // 2))
+        self.layout.labels.append(Label(pin.name, "li1", x, self.snap((bar.y0 + bar.y1) // 2)))
+        self.access(pin, x)
+
+    def access(self, pin, x):
+        # each crossing of the span takes an L1M1_PR: its met1 pad keeps the met1 spacing
+        # from every other met1 shape of the cell
+        t = self.t
+        half = t.rule("mcon") // 2
+        wide, tall = half + t.rule("met1_mcon_end"), half + t.rule("met1_mcon_enclosure")
+        space = t.rule("met1_space")
+        met1 = self.layout.region("met1").merged()
+        for track in range(pin.low, pin.high + 1):
+            y = t.met1_y(track)
+            keepout = Rect(x - wide - space, y - tall - space, x + wide + space, y + tall + space)
+            if any(keepout.overlaps(r) for r in met1):
+                self.fail(pin.line, f"pin {pin.name} has no room for an L1M1_PR pad on met1 track {track}")
+
+    def snap(self, value):
+        return value - value % self.t.grid
 
     def on_grid(self):
         grid = self.t.grid

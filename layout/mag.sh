@@ -17,6 +17,6 @@ give_up() {
 command -v magic >/dev/null || give_up "magic is not on PATH"
 [ -n "${PDK_ROOT:-}" ] || give_up "PDK_ROOT is not set"
 magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
-    layout/magic.tcl "$cell" "$gds" build/mag > "build/mag/$cell.log" 2>&1 < /dev/null
+    "$(dirname "$0")/magic.tcl" "$cell" "$gds" build/mag > "build/mag/$cell.log" 2>&1 < /dev/null
 [ -s "$mag" ] || give_up "magic wrote no $mag (see build/mag/$cell.log)"
 echo "mag: $mag"

@@ -347,3 +347,68 @@ def test_written_cover_is_each_layer_exactly(layout):
 def test_cover_of_an_l_shape():
     shape = Region([Rect(0, 0, 100, 20), Rect(0, 0, 20, 100)])
     assert shape.cover() == [Rect(0, 0, 100, 20), Rect(0, 20, 20, 100)]
+
+
+def test_npc_in_side_band_runs_to_the_edge():
+    npc = build_case("npc_side_band").region("npc").merged()
+    assert npc == [Rect(0, 1200, 425, 1700)]
+
+
+def test_npc_near_side_edge_outside_band_fails():
+    with pytest.raises(LayoutError, match="npc near a side edge outside the band"):
+        build_case("npc_side_outside_band")
+
+
+def test_npc_at_top_limit_passes():
+    assert build_case("npc_top_135").region("npc").bbox().y1 == HEIGHT - 135
+
+
+def test_npc_past_top_limit_fails():
+    with pytest.raises(LayoutError, match="npc closer than 0.135 um to a rail edge"):
+        build_case("npc_top_130")
+
+
+def test_shape_off_grid_fails():
+    with pytest.raises(LayoutError, match="off the 5 unit grid"):
+        build_case("off_grid_strip")
+
+
+def test_value_off_database_unit_fails():
+    with pytest.raises(LayoutError, match=r"off_database_unit.stick:3: 0.5955 is off the database grid"):
+        build_case("off_database_unit")
+
+
+def test_uncontacted_strip_end_fails():
+    with pytest.raises(LayoutError, match=r":3: strip end at column 4 has no contact"):
+        build_case("uncontacted_end")
+
+
+def test_contact_range_outside_diffusion_fails():
+    with pytest.raises(LayoutError, match=r":4: contact range reaches past"):
+        build_case("contact_outside_diffusion")
+
+
+def test_contact_range_without_room_fails(tmp_path):
+    with pytest.raises(LayoutError, match=r":3: no room for a contact at column 4"):
+        build_case("contact_no_room")
+    fits = tmp_path / "contact_room.stick"
+    fits.write_text((CASES / "contact_no_room.stick").read_text().replace("0.70 0.86", "0.70 0.87"))
+    assert build(parse(fits), TEMPLATE).region("licon")
+
+
+def test_notch_fill_that_adds_a_gate_fails():
+    with pytest.raises(LayoutError, match="filling a poly notch would add a gate"):
+        build_case("notch_adds_gate")
+
+
+def test_pin_pad_with_room_passes():
+    assert [p.name for p in build_case("pin_pad_room").pins if p.layer == "li1"] == ["Y"]
+
+
+def test_pin_pad_without_room_fails():
+    with pytest.raises(LayoutError, match=r":9: pin Y has no room for an L1M1_PR pad on met1 track 3"):
+        build_case("pin_no_pad_room")
+
+
+def test_labels_on_grid(layout):
+    assert all(label.x % GRID == 0 and label.y % GRID == 0 for label in layout.labels)

@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 import sys
@@ -61,3 +62,54 @@ def test_cli_reports_missing_file(tmp_path):
     result = run_layout("absent", tmp_path, tmp_path)
     assert result.returncode != 0
     assert f"error: {tmp_path / 'absent.stick'}:0: cannot read stick file" in result.stderr
+
+
+def run_with_netlist(tmp_path, netlist_text, cell="wddl_and2_1", stick_name="wddl_and2_1"):
+    shutil.copy(ROOT / "cells" / "stick" / "wddl_and2_1.stick", tmp_path / f"{stick_name}.stick")
+    netlists = tmp_path / "spice"
+    netlists.mkdir()
+    if netlist_text is not None:
+        (netlists / f"{cell}.spice").write_text(netlist_text)
+    return subprocess.run(
+        [sys.executable, "-m", "layout", cell, "--sticks", str(tmp_path), "--netlists", str(netlists),
+         "--gds", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef")],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+
+
+def test_cli_writes_the_real_cell(tmp_path):
+    netlist = (ROOT / "cells" / "spice" / "wddl_and2_1.spice").read_text()
+    result = run_with_netlist(tmp_path, netlist)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "lef" / "wddl_and2_1.lef").read_text() == (ROOT / "lef" / "wddl_and2_1.lef").read_text().replace(
+        "cells/stick/wddl_and2_1.stick", f"{tmp_path}/wddl_and2_1.stick")
+
+
+def test_cli_missing_netlist_fails(tmp_path):
+    result = run_with_netlist(tmp_path, None)
+    assert result.returncode == 1
+    assert "wddl_and2_1.spice: No such file" in result.stderr
+
+
+def test_cli_netlist_without_subckt_fails(tmp_path):
+    result = run_with_netlist(tmp_path, "* an empty netlist\n")
+    assert result.returncode == 1
+    assert "no .SUBCKT wddl_and2_1" in result.stderr
+
+
+def test_cli_stick_of_another_cell_fails(tmp_path):
+    shutil.copy(ROOT / "cells" / "stick" / "wddl_and2_1.stick", tmp_path / "wddl_or2_1.stick")
+    result = run_layout("wddl_or2_1", tmp_path, tmp_path)
+    assert result.returncode == 1
+    assert "describes cell wddl_and2_1" in result.stderr
+
+
+def test_mag_step_without_gds_says_so(tmp_path):
+    environment = {k: v for k, v in os.environ.items() if k != "CI"}
+    quiet = subprocess.run(["bash", str(ROOT / "layout" / "mag.sh"), "absent"], cwd=tmp_path,
+                           capture_output=True, text=True, env=environment)
+    strict = subprocess.run(["bash", str(ROOT / "layout" / "mag.sh"), "absent"], cwd=tmp_path,
+                            capture_output=True, text=True, env={**environment, "CI": "true"})
+    assert quiet.returncode == 0 and strict.returncode == 1
+    assert "magic wrote no build/mag/absent.mag" in quiet.stderr
+    assert "stands alone as the layout" in strict.stderr

@@ -20,7 +20,8 @@ The project needs these on PATH, with `PDK_ROOT` pointing at the process kits (s
 | tool | used for |
 |---|---|
 | python3 (3.11) | the virtual environments `.venv/jaspr` and `.venv/hdl21` |
-| magic | the `.mag` view of each cell |
+| magic | the `.mag` view of each cell, and DRC, extraction and LVS under `signoff` |
+| klayout, netgen, ngspice | DRC, LVS and simulation under `signoff`, and the studies in `benches/study` |
 | signoff | the project's sign-off: DRC, abutment, LVS, extraction, LEF and the rest |
 | make, rsync | the build, and `make lock` |
 
