@@ -112,7 +112,9 @@ original and rebuilt run on wddl_and2_1.
      - a value exactly at a limit fails in floating point
      - breaks a requirement
      - integer database units and attofarads, ties pass
-     - plan steps 5 and 6
+     - integer database units in the generator, with cases at and just past
+       each of its limits in ``tests/test_generate.py``; the checks' own in
+       plan steps 5 and 6
    * - R16
      - nothing times the evaluate wave or the precharge hold race
      - breaks a requirement
@@ -138,7 +140,8 @@ original and rebuilt run on wddl_and2_1.
      - the precharge key's polarity and pre's legal inputs
      - breaks a requirement
      - ``precharge = "CLK"``, pre's ``legal`` admits 0,0
-     - plan steps 2, 3 and 7
+     - ``signoff run`` logic on wddl_and2_1 with its legal inputs, 0,0
+       included; the precharge key with the clocked cells in plan steps 3 and 7
    * - R21
      - a pin taken as its whole net breaks the pair rule
      - blocks the mission
