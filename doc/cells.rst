@@ -3,7 +3,7 @@ Cells
 
 Every cell of the library is a wave dynamic differential logic (WDDL) gate built from two static CMOS gates. The true rail computes the function and the false rail its dual on the complemented inputs. In the precharge phase every input pair is 0,0 and so is every output pair. In the evaluate phase exactly one rail of each pair rises. A pair named A has the pins A_T and A_F, and legal inputs are those with no pair at 1,1.
 
-The cells are drawn on the row template of sky130_fd_sc_hs described in :doc:`spec`, from stick files in ``cells/stick`` and hdl21 schematics in ``cells/schematic``.
+The cells are drawn on the row template of sky130_fd_sc_hs described in the Row template and rules document, from stick files in ``cells/stick`` and hdl21 schematics in ``cells/schematic``.
 
 wddl_and2_1
 -----------
@@ -25,20 +25,53 @@ Pins
 
 Pins are li1 bars on li1 tracks. The false pin of each pair stands one track right of its true pin and has the same shape.
 
-=====  =========  =====  ===========  =================
-pin    direction  track  x (um)       bar y (um)
-=====  =========  =====  ===========  =================
-A_T    input      3      1.68         1.210 to 1.750
-A_F    input      4      2.16         1.210 to 1.750
-B_T    input      4      2.16         2.320 to 3.075
-B_F    input      5      2.64         2.320 to 3.075
-X_T    output     8      4.08         0.665 to 2.285
-X_F    output     9      4.56         0.665 to 2.285
-VGND   inout      met1 rail, y -0.245 to 0.245
-VNB    inout      p substrate, no port in the LEF
-VPB    inout      n well, no port in the LEF
-VPWR   inout      met1 rail, y 3.085 to 3.575
-=====  =========  =====  ===========  =================
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - shape
+     - position (um)
+   * - A_T
+     - input
+     - li1 bar on track 3
+     - x 1.68, y 1.210 to 1.750
+   * - A_F
+     - input
+     - li1 bar on track 4
+     - x 2.16, y 1.210 to 1.750
+   * - B_T
+     - input
+     - li1 bar on track 4
+     - x 2.16, y 2.320 to 3.075
+   * - B_F
+     - input
+     - li1 bar on track 5
+     - x 2.64, y 2.320 to 3.075
+   * - X_T
+     - output
+     - li1 bar on track 8
+     - x 4.08, y 0.665 to 2.285
+   * - X_F
+     - output
+     - li1 bar on track 9
+     - x 4.56, y 0.665 to 2.285
+   * - VGND
+     - inout
+     - met1 rail
+     - y -0.245 to 0.245
+   * - VNB
+     - inout
+     - p substrate, no port in the LEF
+     -
+   * - VPB
+     - inout
+     - n well, no port in the LEF
+     -
+   * - VPWR
+     - inout
+     - met1 rail
+     - y 3.085 to 3.575
 
 The A pins reach met1 tracks 1.295 and 1.665, the B pins 2.405 and 2.775, and the X pins 0.925 to 1.665. The met1 track at 2.035 crosses the X pins too, but the route of nf takes it.
 
