@@ -109,6 +109,11 @@ The output drains lie on adjacent tracks and share one diffusion with a dummy ga
 
 Pair B's true poly runs 1.2 um from its gate to its contact, its false poly 0.24 um. B_F carries a further 0.72 um of poly over the p strip, at y 3.14, so that both pins see the same wiring.
 
+Sign-off
+~~~~~~~~
+
+``signoff run signoff/wddl.toml`` passes drc, abutment, lvs, pex, lef, original, rebuilt and logic on the cell. Abutment places it beside itself and beside sky130_fd_sc_hs__nand2_1, dfxtp_1 and fill_1. The logic check drives the extracted netlist at tt and ss through every legal input vector, pairs at 0,0 included, and compares the outputs with the functional model ``verilog/wddl_and2_1.v``. The checks that need a Liberty, a block or a bench stand in ``signoff/pending``.
+
 Balance
 ~~~~~~~
 
