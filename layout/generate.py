@@ -236,8 +236,13 @@ class Builder:
         if Region([cut]).minus(li1):
             self.fail(via.line, f"via of {via.net} does not sit inside that net's li1")
         self.layout.add("mcon", cut, via.net)
-        side, end = t.rule("met1_mcon_enclosure"), t.rule("met1_mcon_end")
-        self.layout.add("met1", Rect(x - half - end, y - half - side, x + half + end, y + half + side), via.net)
+        self.layout.add("met1", self.via_pad(x, y), via.net)
+
+    def via_pad(self, x, y):
+        t = self.t
+        half = t.rule("mcon") // 2
+        wide, tall = half + t.rule("met1_mcon_end"), half + t.rule("met1_mcon_enclosure")
+        return Rect(x - wide, y - tall, x + wide, y + tall)
 
     def npc(self):
         t = self.t
@@ -285,7 +290,7 @@ class Builder:
 
     def pin(self, pin):
         t = self.t
-        free_low, free_high = t.value_of("tracks", "met1", "free_low"), t.value_of("tracks", "met1", "free_high")
+        free_low, free_high = t.value("tracks", "met1", "free_low"), t.value("tracks", "met1", "free_high")
         if t.met1_y(pin.low) < free_low or t.met1_y(pin.high) > free_high:
             self.fail(pin.line, f"pin {pin.name} spans met1 tracks outside the free ones")
         x = self.x(2 * pin.track)
@@ -312,13 +317,10 @@ class Builder:
         # each crossing of the span takes an L1M1_PR: its met1 pad keeps the met1 spacing
         # from every other met1 shape of the cell
         t = self.t
-        half = t.rule("mcon") // 2
-        wide, tall = half + t.rule("met1_mcon_end"), half + t.rule("met1_mcon_enclosure")
         space = t.rule("met1_space")
         met1 = self.layout.region("met1").merged()
         for track in range(pin.low, pin.high + 1):
-            y = t.met1_y(track)
-            keepout = Rect(x - wide - space, y - tall - space, x + wide + space, y + tall + space)
+            keepout = self.via_pad(x, t.met1_y(track)).grown(space)
             if any(keepout.overlaps(r) for r in met1):
                 self.fail(pin.line, f"pin {pin.name} has no room for an L1M1_PR pad on met1 track {track}")
 

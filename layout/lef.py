@@ -1,8 +1,6 @@
 from .generate import LayoutError
 from .region import Region
 
-PORT_ORDER_SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
-
 
 def _um(value, units):
     return f"{value / units:.3f}"

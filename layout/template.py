@@ -19,19 +19,13 @@ class Template:
             raise TemplateError(f"{path}: {error.strerror}") from None
         except tomllib.TOMLDecodeError as error:
             raise TemplateError(f"{path}: {error}") from None
-        try:
-            self._read_site()
-        except KeyError as error:
-            raise TemplateError(f"{path}: no {error.args[0]} in the specification") from None
-
-    def _read_site(self):
-        site = self.spec["site"]
-        self.units = site["database_units"]
-        self.grid = self.dbu(site["grid"])
-        self.site_width = self.dbu(site["width"])
-        self.height = self.dbu(site["height"])
-        self.max_sites = site["max_sites"]
-        self.site_name = site["name"]
+        self.path = path
+        self.units = self.entry("site", "database_units")
+        self.grid = self.value("site", "grid")
+        self.site_width = self.value("site", "width")
+        self.height = self.value("site", "height")
+        self.max_sites = self.entry("site", "max_sites")
+        self.site_name = self.entry("site", "name")
 
     def dbu(self, value):
         units = value * self.units
@@ -47,12 +41,12 @@ class Template:
         node = self.spec
         for key in keys:
             if not isinstance(node, dict) or key not in node:
-                raise TemplateError(f"the specification has no {'.'.join(keys)}")
+                raise TemplateError(f"{self.path}: the specification has no {'.'.join(keys)}")
             node = node[key]
         return node
 
-    def value(self, section, key):
-        return self.dbu(self.entry(section, key))
+    def value(self, *keys):
+        return self.dbu(self.entry(*keys))
 
     def pair(self, section, key):
         low, high = self.entry(section, key)
@@ -62,10 +56,7 @@ class Template:
         return self.value("rules", key)
 
     def track(self, layer):
-        return self.value_of("tracks", layer, "offset"), self.value_of("tracks", layer, "pitch")
-
-    def value_of(self, *keys):
-        return self.dbu(self.entry(*keys))
+        return self.value("tracks", layer, "offset"), self.value("tracks", layer, "pitch")
 
     def column_x(self, column):
         offset, pitch = self.track("li1")

@@ -412,3 +412,8 @@ def test_pin_pad_without_room_fails():
 
 def test_labels_on_grid(layout):
     assert all(label.x % GRID == 0 and label.y % GRID == 0 for label in layout.labels)
+
+
+def test_lef_size_is_the_cell_box(layout, lef):
+    assert f"SIZE {layout.width / 1000:.3f} BY {HEIGHT / 1000:.3f} ;" in lef
+    assert (layout.width, layout.height) == (12 * SITE_WIDTH, HEIGHT)
