@@ -101,6 +101,32 @@ diffusion's end enclosures at licon spacing, centres them, and covers them with
 an li1 pad. A VGND node on an n strip or a VPWR node on a p strip also gets an
 li1 stub from its pad to the rail, so rail contacts need no route of their own.
 
+Two strips of one kind join when the second starts at the column where the
+first ends, with the same contacted node there and heights that meet. They
+are drawn as one diffusion, so a strip can change its width at a shared node,
+as the kit's cells do where a NAND pfet shares VPWR with a wider output pfet.
+The shared node is contacted once, inside the height that both strips cover.
+Where one strip reaches above or below the other, its end at the shared node
+stands back from the gate on the far side of the node, end cap included, to
+the field poly spacing (Row template and rules, section Drawn rules). Either
+strip may be the wider, and the step may lie at its top edge, its bottom edge
+or both.
+
+.. code-block:: text
+
+   diff p 1.84 2.40 2 : Y A VPWR
+   diff p 1.84 2.96 4 : VPWR Y X
+
+Between the two gates beside a shared node there is 0.005 more room than the
+field poly spacing and the diffusion past a gate need together, so on the
+stock rules every step can be drawn. The generator stops on a strip that meets
+a strip of the other kind at its first column, on a shared node whose nets
+differ or that has no contact, on a step that cannot keep both distances, and
+on any other poly nearer to a step than the field poly spacing, such as a route
+just above it. A fault of the join names the line of the strip that starts at
+the shared node, and a fault of the step names the line of the strip that
+stands back.
+
 Gates
 -----
 
@@ -220,7 +246,8 @@ LINE that each error names.
      - a strip narrower than the least device width or too near a side edge,
        an end node with no contact, a contact with no room for a licon, a
        contact range outside its diffusion, a height off the database grid, a
-       via outside its net's li1, a column with no gate between two nets, a
+       faulty join or step of strips, a via outside its net's li1, a column
+       with no gate between two nets, a
        pin on met1 tracks that are not free or with no room for an L1M1_PR pad
        on one of them, a cell wider than the site limit
        (at its ``cell`` line)

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 from .region import Rect, Region
@@ -35,6 +36,24 @@ class PinShape:
 
 
 @dataclass
+class Join:
+    column: int
+    left: object
+    right: object
+    bottom: int
+    top: int
+
+
+@dataclass
+class Step:
+    line: int
+    column: int
+    x: int
+    bottom: int
+    top: int
+
+
+@dataclass
 class Layout:
     name: str
     width: int
@@ -60,6 +79,9 @@ class Builder:
         self.width = stick.sites * template.site_width
         self.layout = Layout(stick.name, self.width, template.height)
         self.strips = []
+        self.joins = []
+        self.ends = {}
+        self.steps = []
 
     def fail(self, line, message):
         raise LayoutError(f"{self.stick.path}:{line}: {message}")
@@ -79,6 +101,7 @@ class Builder:
             self.fail(self.stick.line, f"{self.stick.sites} sites is over the template's {t.max_sites}")
         self.template_layers()
         self.rails()
+        self.join_strips()
         for strip in self.stick.strips:
             self.strip(strip)
         self.gates()
@@ -94,6 +117,7 @@ class Builder:
             self.via(via)
         self.npc()
         self.fill_notches()
+        self.check_steps()
         for pin in self.stick.pins:
             self.pin(pin)
         self.on_grid()
@@ -132,6 +156,62 @@ class Builder:
             self.layout.add("met1_pin", inside)
             self.layout.labels.append(Label(net, "met1", self.snap(w // 2), self.snap((inside.y0 + inside.y1) // 2)))
 
+    def join_strips(self):
+        for right in self.stick.strips:
+            start = right.nodes[0]
+            for left in self.stick.strips:
+                end = left.nodes[-1]
+                if left is right or end.column != start.column:
+                    continue
+                bottom = max(self.y(left.bottom, left.line), self.y(right.bottom, right.line))
+                top = min(self.y(left.top, left.line), self.y(right.top, right.line))
+                if bottom > top:
+                    continue
+                column = start.column
+                if left.kind != right.kind:
+                    self.fail(right.line, f"{right.kind} strip meets the {left.kind} strip ending at column "
+                                          f"{column}, and only strips of one kind join")
+                if not (end.contacted and start.contacted):
+                    self.fail(right.line, f"joined node at column {column} has no contact")
+                if end.net != start.net:
+                    self.fail(right.line, f"joined node at column {column} is {end.net} in one strip "
+                                          f"and {start.net} in the other")
+                if any(join.left is left or join.right is right for join in self.joins):
+                    self.fail(right.line, f"column {column} joins more than two strips")
+                join = Join(column, left, right, bottom, top)
+                self.joins.append(join)
+                self.step(join, left, -1)
+                self.step(join, right, 1)
+
+    def step(self, join, strip, side):
+        # side is 1 for the strip that runs on to the right of the joined node, -1 for the
+        # one that ends there; where the strip reaches past the other, its end at the node
+        # is pulled back to the field poly spacing from the other strip's gate
+        t = self.t
+        bottom, top = self.y(strip.bottom, strip.line), self.y(strip.top, strip.line)
+        if bottom >= join.bottom and top <= join.top:
+            return
+        column = join.column
+        half = t.rule("poly_width") // 2
+        reach = t.rule("licon") // 2 + t.rule("licon_diffusion_enclosure")
+        clear = self.x(column - side) + side * (half + t.rule("poly_diffusion_space"))
+        clear = -(-clear // t.grid) * t.grid if side > 0 else clear // t.grid * t.grid
+        edge = self.x(column) - side * reach
+        edge = max(edge, clear) if side > 0 else min(edge, clear)
+
+        gate = column + side
+        own = next(g for g in strip.gates if g.column == gate)
+        if own.net:
+            room = side * (self.x(gate) - side * half - edge)
+            if room < t.rule("diffusion_extension"):
+                self.fail(strip.line, f"step at column {column} is too close to the gate at column {gate}, "
+                                      f"leaving {t.um(room):g} um of diffusion past it")
+        self.ends[(id(strip), side)] = edge
+        if top > join.top:
+            self.steps.append(Step(strip.line, column, edge, join.top, top))
+        if bottom < join.bottom:
+            self.steps.append(Step(strip.line, column, edge, bottom, join.bottom))
+
     def strip(self, strip):
         t = self.t
         bottom, top = self.y(strip.bottom, strip.line), self.y(strip.top, strip.line)
@@ -152,13 +232,24 @@ class Builder:
         edge = t.value("wells", "diffusion_edge")
         if x0 < edge or x1 > self.width - edge:
             self.fail(strip.line, "diffusion closer to a side edge than the template allows")
+        x0, x1 = self.ends.get((id(strip), 1), x0), self.ends.get((id(strip), -1), x1)
         self.layout.add("diff", Rect(x0, bottom, x1, top))
         self.strips.append((strip.kind, bottom, top, strip))
-        for node in strip.nodes:
-            if node.contacted:
-                self.diffusion_contact(strip, node, bottom, top)
 
-    def diffusion_contact(self, strip, node, bottom, top):
+        # a joined node is contacted once, by the strip that ends there, inside both strips
+        ending = next((j for j in self.joins if j.left is strip), None)
+        starting = next((j for j in self.joins if j.right is strip), None)
+        for node in strip.nodes:
+            if not node.contacted or (starting and node is first):
+                continue
+            if ending and node is last:
+                self.diffusion_contact(strip, node, ending.bottom, ending.top, ending.right.line)
+                x = self.x(node.column)
+                self.layout.add("diff", Rect(x - reach, ending.bottom, x + reach, ending.top))
+            else:
+                self.diffusion_contact(strip, node, bottom, top, strip.line)
+
+    def diffusion_contact(self, strip, node, bottom, top, line):
         t = self.t
         size, space = t.rule("licon"), t.rule("licon_space")
         low, high = bottom + t.rule("licon_diffusion_end"), top - t.rule("licon_diffusion_end")
@@ -169,7 +260,7 @@ class Builder:
                     self.fail(contact.line, "contact range reaches past its diffusion's enclosure")
         count = (high - low - size) // (size + space) + 1
         if count < 1:
-            self.fail(strip.line, f"no room for a contact at column {node.column}")
+            self.fail(line, f"no room for a contact at column {node.column}")
         used = count * size + (count - 1) * space
         start = low + (high - low - used) // 2
         start -= start % self.t.grid
@@ -282,6 +373,17 @@ class Builder:
             self.layout.shapes[layer] = closed.merge()
         if self._gates() != gates_before:
             raise LayoutError(f"{self.stick.path}: filling a poly notch would add a gate")
+
+    def check_steps(self):
+        space = self.t.rule("poly_diffusion_space")
+        poly = self.layout.region("poly").merged()
+        for step in self.steps:
+            for r in poly:
+                dx = max(r.x0 - step.x, step.x - r.x1, 0)
+                dy = max(r.y0 - step.top, step.bottom - r.y1, 0)
+                if dx * dx + dy * dy < space * space:
+                    self.fail(step.line, f"step at column {step.column} is {self.t.um(math.hypot(dx, dy)):.3f} um "
+                                         f"from poly, under the {self.t.um(space):g} um spacing")
 
     def _gates(self):
         diff = self.layout.region("diff")

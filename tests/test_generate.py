@@ -1,4 +1,5 @@
 import re
+from itertools import combinations
 from pathlib import Path
 
 import klayout.db as db
@@ -417,3 +418,120 @@ def test_labels_on_grid(layout):
 def test_lef_size_is_the_cell_box(layout, lef):
     assert f"SIZE {layout.width / 1000:.3f} BY {HEIGHT / 1000:.3f} ;" in lef
     assert (layout.width, layout.height) == (12 * SITE_WIDTH, HEIGHT)
+
+
+# joined strips
+STEPS = ["joined_bottom_step", "joined_top_step", "joined_nested", "joined_staggered"]
+
+
+def drawn(layout, layer, tmp_path):
+    path = tmp_path / f"{layout.name}.gds"
+    if not path.exists():
+        write_gds(layout, path, TEMPLATE.units)
+    library = db.Layout()
+    library.read(str(path))
+    return db.Region(library.top_cell().begin_shapes_rec(library.layer(*LAYERS[layer]))).merged()
+
+
+def jogs(diffusion):
+    # vertical edges short of the outer ends are the steps
+    found = []
+    for polygon in diffusion.each():
+        box = polygon.bbox()
+        found += [e for e in polygon.each_edge() if e.dx() == 0 and box.left < e.p1.x < box.right]
+    return found
+
+
+def jog_spacing(layout, tmp_path):
+    poly = drawn(layout, "poly", tmp_path).edges()
+    rule = TEMPLATE.rule("poly_diffusion_space")
+    spacing = []
+    for jog in jogs(drawn(layout, "diff", tmp_path)):
+        assert db.Edges([jog]).separation_check(poly, rule, False, db.Metrics.Euclidian).is_empty()
+        near = db.Edges([jog]).separation_check(poly, 2 * rule, False, db.Metrics.Euclidian)
+        spacing.append(min(pair.distance() for pair in near.each()))
+    return spacing
+
+
+@pytest.mark.parametrize("case", STEPS)
+def test_joined_diffusion_is_one_polygon(case, tmp_path):
+    diffusion = drawn(build_case(case), "diff", tmp_path)
+    assert diffusion.count() == 1
+    assert jogs(diffusion)
+
+
+@pytest.mark.parametrize("case", STEPS)
+def test_joined_node_contacted_once(case):
+    stick = parse(CASES / f"{case}.stick")
+    layout = build(stick, TEMPLATE)
+    cuts = [cut for (layer, net), region in layout.nets.items() if layer == "licon"
+            for cut in region.rects if cut_column(cut) == 4]
+    assert cuts
+    assert not any(a.overlaps(b) for a, b in combinations(cuts, 2))
+    end = TEMPLATE.rule("licon_diffusion_end")
+    for strip in stick.strips:
+        low, high = TEMPLATE.dbu(strip.bottom) + end, TEMPLATE.dbu(strip.top) - end
+        assert all(low <= cut.y0 and cut.y1 <= high for cut in cuts)
+
+
+@pytest.mark.parametrize("case", STEPS + ["step_poly"])
+def test_step_at_poly_spacing_passes(case, tmp_path):
+    spacing = jog_spacing(build_case(case), tmp_path)
+    assert spacing and set(spacing) == {TEMPLATE.rule("poly_diffusion_space")}
+
+
+@pytest.mark.parametrize("case", STEPS)
+def test_joined_diffusion_keeps_drawn_rules(case, tmp_path):
+    layout = build_case(case)
+    diffusion = drawn(layout, "diff", tmp_path)
+    assert diffusion.width_check(TEMPLATE.rule("diffusion_width")).is_empty()
+    assert diffusion.space_check(TEMPLATE.rule("diffusion_space")).is_empty()
+    side, end = TEMPLATE.rule("licon_diffusion_enclosure"), TEMPLATE.rule("licon_diffusion_end")
+    for cut in drawn(layout, "licon", tmp_path).each():
+        assert (db.Region(cut.bbox().enlarged(side, end)) - diffusion).is_empty()
+    implant = TEMPLATE.rule("implant_enclosure")
+    for layer in ("nsdm", "psdm"):
+        region = drawn(layout, layer, tmp_path)
+        assert (diffusion.interacting(region).sized(implant) - region).is_empty()
+
+
+def test_level_join_draws_one_strip(tmp_path):
+    whole = tmp_path / "joined_level.stick"
+    whole.write_text("cell joined_level 5\n\ndiff p 1.84 2.40 2 : Y A VPWR B Z\n")
+    joined, single = build_case("joined_level"), build(parse(whole), TEMPLATE)
+    assert joined.shapes.keys() == single.shapes.keys()
+    for layer in joined.shapes:
+        assert joined.region(layer).merged() == single.region(layer).merged(), layer
+
+
+def test_poly_under_spacing_from_step_fails(tmp_path):
+    close = tmp_path / "step_poly.stick"
+    close.write_text((CASES / "step_poly.stick").read_text().replace("3.11", "3.109"))
+    with pytest.raises(LayoutError, match=r":5: step at column 4 is 0.074 um from poly, under the 0.075 um"):
+        build(parse(close), TEMPLATE)
+
+
+@pytest.mark.parametrize("rule, at, over", [
+    pytest.param("diffusion_extension", "0.255", "0.256", id="diffusion past the gate"),
+    pytest.param("poly_diffusion_space", "0.08", "0.081", id="field poly spacing"),
+])
+def test_step_without_room_between_gates_fails(tmp_path, rule, at, over):
+    # on the stock rules a step has 5 nm to spare between the two gates, so the limit
+    # is found with the rules raised in a copy of the specification
+    value = {"diffusion_extension": "0.25", "poly_diffusion_space": "0.075"}[rule]
+    (tmp_path / "at").mkdir()
+    (tmp_path / "over").mkdir()
+    fits = build_case("joined_bottom_step", spec_copy(tmp_path / "at", f"{rule} = {value}\n", f"{rule} = {at}\n"))
+    assert drawn(fits, "diff", tmp_path).count() == 1
+    with pytest.raises(LayoutError, match=r":5: step at column 4 is too close to the gate at column 5"):
+        build_case("joined_bottom_step", spec_copy(tmp_path / "over", f"{rule} = {value}\n", f"{rule} = {over}\n"))
+
+
+@pytest.mark.parametrize("case, message", [
+    pytest.param("joined_other_kind", "p strip meets the n strip ending at column 4", id="other kind"),
+    pytest.param("joined_nets_differ", "joined node at column 4 is VPWR in one strip and Z", id="nets differ"),
+    pytest.param("joined_no_contact", "joined node at column 4 has no contact", id="no contact"),
+])
+def test_faulty_join_fails(case, message):
+    with pytest.raises(LayoutError, match=rf"{case}.stick:4: {message}"):
+        build_case(case)
