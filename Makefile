@@ -5,7 +5,7 @@ JASPR_STAMP := .venv/jaspr/installed
 HDL21_STAMP := .venv/hdl21/installed
 SIGNOFF := signoff/wddl.toml
 
-.PHONY: all venv venv-jaspr venv-hdl21 netlists spice layout lef mag test pytest signoff extract lock clean
+.PHONY: all venv venv-jaspr venv-hdl21 netlists spice layout lef mag test pytest signoff extract compare lock clean
 
 all: netlists layout mag
 
@@ -15,7 +15,8 @@ venv-jaspr: $(JASPR_STAMP)
 venv-hdl21: $(HDL21_STAMP)
 
 # the interpreters are links out of the tree, so stamps mark a finished install
-$(JASPR_STAMP): pyproject.toml
+# the kit is installed as a package, so any change to its sources reinstalls it
+$(JASPR_STAMP): pyproject.toml $(wildcard jaspr/*.py jaspr/*.tcl layout/*.py layout/*.tcl)
 	python3 -m venv .venv/jaspr
 	$(PYTHON) -m pip install --quiet ".[test]"
 	touch $@
@@ -55,6 +56,10 @@ signoff:
 
 extract:
 	signoff extract $(SIGNOFF) $(CELL)
+
+# the kit's cells beside ours on the balance bench, for doc/cells.rst
+compare: all | $(JASPR_STAMP)
+	$(PYTHON) benches/compare.py
 
 # refreshes the locked files from the shared lock; CI never runs this
 lock:

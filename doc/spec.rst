@@ -182,6 +182,8 @@ Diffusion
 
 Diffusion keeps at least 0.135 from a side edge (``wells.diffusion_edge``), as
 in the kit's cells. Diffusion spacing is 0.27 (``rules.diffusion_space``).
+Diffusion is at least 0.15 wide (``rules.diffusion_width``), the kit's rule
+diff/tap.1 as Magic's full rule set checks it.
 
 Diffusion around a contact reaches 0.125 beyond the contact's track. Two rules
 follow from this.
@@ -372,12 +374,12 @@ own way and writes CLASS BLOCK.
 Charge-balance benches
 ----------------------
 
-The charge-balance benches are not built yet. They come in plan step 9 of
-JASPR architecture, section Order of work, and stand in ``signoff/pending``
-until then. The rules below bind them once they are built.
-
-Each bench simulates the cell's extracted netlist at both corners of the
-specification, tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
+The charge-balance bench ``jaspr bench balance`` simulates a cell through
+every evaluate and precharge that its inputs allow and reports how much the
+energy of a cycle varies with the data. It runs on the cell's extracted netlist
+at both corners of the specification, tt (1.80 V, 25 C) and ss (1.60 V,
+100 C). Its command line is described in JASPR command reference, section
+Balance bench.
 
 .. list-table::
    :header-rows: 1
@@ -404,8 +406,9 @@ specification, tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
      - one cycle from the operating point leads each sequence and is left out
        of the figures
    * - drivers
-     - every input through two kit inverters, as in Tiri and Verbauwhede,
-       section 3
+     - every input rail through two sky130_fd_sc_hs__inv_1 in series from an
+       ideal 50 ps ramp, as in Tiri and Verbauwhede, section 3. The inputs
+       move 0.1 ns after the start of each phase.
    * - load
      - each output of a pair drives one input pin of a wddl_and2_1, the true
        output a true pin and the false output the false pin of the same pair,
@@ -413,16 +416,19 @@ specification, tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
        only.
    * - energy
      - the energy that the cell's own VPWR and VPB deliver over the cycle,
-       plus VDD times the charge that each input pin takes while it rises
+       plus VDD times the charge that each rising input pin takes during the
+       evaluate phase
    * - figures
      - NED and NSD are computed both with and without the input term, and the
        bench reports the worse of the two
    * - skew
-     - inputs arriving one at a time as well as together, since an OR rail
-       evaluates on its first input
+     - inputs arriving together, and each input pair arriving alone a quarter
+       of a phase after the others, since an OR rail evaluates on its first
+       input. With more than two pairs, each pair also arrives alone a quarter
+       of a phase before the others.
    * - failures
-     - an output that does not settle within its phase fails the run, and a
-       figure that is not printed is an error
+     - an output more than 10% of VDD away from its rail at the end of a
+       phase fails the run, and a figure that is not printed is an error
 
 Two cells need their own sequence.
 
@@ -432,7 +438,12 @@ Two cells need their own sequence.
 * wddl_dff_1 must either hold storage that returns to 0,0 before it takes each
   new pair, or carry a matched dummy that switches when the data repeats. Its
   balance bench runs on the schematic before the cell is laid out, in plan
-  step 3.
+  step 5.
+
+A delay runs from the 50% crossing of the latest input that moved before the
+output to the 50% crossing of the output, both at the cell's pins. Within one
+arrival pattern, the delay of each output rail is its slowest over the
+assignments, as a Liberty arc takes its slowest side state.
 
 .. list-table::
    :header-rows: 1
@@ -448,7 +459,7 @@ Two cells need their own sequence.
      - the mean energy of a cycle
    * - ``rise_skew_pct``, ``fall_skew_pct``
      - the difference between the true and false output delays of the same
-       edge, worst over the inputs, over their mean, in percent
+       edge over their mean, in percent, worst over the arrival patterns
 
 The locked specification rows judge these figures at every corner. The
 stretch targets are rows of their own and are not limits.
@@ -478,3 +489,10 @@ stretch targets are rows of their own and are not limits.
      - 3%
      - none, its output is single-ended
      - 2%, 0.6%
+
+The kit's cells are run on the same bench for comparison. The pair
+sky130_fd_sc_hs__and2_1 and sky130_fd_sc_hs__or2_1 runs in the same precharge
+and evaluate operation, with the or2_1's inputs in order and swapped, and
+sky130_fd_sc_hs__and2_1 runs alone in single-ended operation through every
+change of its inputs. The kit ships no SPICE for its hs cells, so the bench
+extracts them and the driver inverter with Magic from the platform's GDS.
