@@ -5,7 +5,7 @@ JASPR_STAMP := .venv/jaspr/installed
 HDL21_STAMP := .venv/hdl21/installed
 SIGNOFF := signoff/wddl.toml
 
-.PHONY: all venv venv-jaspr venv-hdl21 netlists spice layout lef mag test pytest signoff extract compare lock clean
+.PHONY: all venv venv-jaspr venv-hdl21 netlists spice layout lef mag test pytest signoff extract compare route lock clean
 
 all: netlists layout mag
 
@@ -46,7 +46,7 @@ mag: layout
 	for cell in $(CELLS); do layout/mag.sh $$cell || exit 1; done
 
 # checks
-test: all pytest signoff
+test: all pytest route signoff
 
 pytest: | $(JASPR_STAMP)
 	$(PYTHON) -m pytest -q
@@ -56,6 +56,10 @@ signoff:
 
 extract:
 	signoff extract $(SIGNOFF) $(CELL)
+
+# sixteen cells placed and routed by OpenROAD on the platform
+route: layout
+	$(MAKE) -C benches/route
 
 # the kit's cells beside ours on the balance bench, for doc/cells.rst
 compare: all | $(JASPR_STAMP)

@@ -129,7 +129,7 @@ X     1499        1528        1.9%
 
 Without its stub, B_F read 1253 aF, 10.8% below B_T. The difference of the X pair lies in the devices, since the wiring capacitance of X_T and X_F, summed from the capacitors of ``build/extracted/wddl_and2_1.spice``, is 278 and 280 aF. Two things still load the internal nodes unequally. The node nf carries the drain of dummy_pnf, and the met1 route of nt is 0.96 um longer than that of nf.
 
-The charge-balance bench of plan step 9 is not built. A study at tt on the extracted cell, ``benches/study/output_load.spice``, reads a cycle energy of 24.1 fJ with NED 13.2% and NSD 5.0% when each output drives one wddl_and2_1 input pin, against the specification's 5% and 1.5%. In the same deck's run with no load, a cycle with A at 0 and B at 1 draws 20.3 to 20.5 fJ after another assignment and 19.1 fJ after itself, against 17.0 to 18.0 fJ for the other assignments. Both series nodes move in that assignment. sn charges through B_T's nfet when it was low, and sp discharges through B_F's pfet and charges again in precharge. Both nodes sit next to pair A's devices, which the layout puts at the supply end of each stack so that A_T and A_F can share their supply nodes. A different stack order on one rail, or series nodes that reset in precharge, are the remedies to try in plan step 9. The cell is not balanced yet, and its rows stand in ``signoff/pending``.
+The charge-balance bench of plan step 2 is not built. A study at tt on the extracted cell, ``benches/study/output_load.spice``, reads a cycle energy of 24.1 fJ with NED 13.2% and NSD 5.0% when each output drives one wddl_and2_1 input pin, against the specification's 5% and 1.5%. In the same deck's run with no load, a cycle with A at 0 and B at 1 draws 20.3 to 20.5 fJ after another assignment and 19.1 fJ after itself, against 17.0 to 18.0 fJ for the other assignments. Both series nodes move in that assignment. sn charges through B_T's nfet when it was low, and sp discharges through B_F's pfet and charges again in precharge. Both nodes sit next to pair A's devices, which the layout puts at the supply end of each stack so that A_T and A_F can share their supply nodes. A different stack order on one rail, or series nodes that reset in precharge, are the remedies to try in plan step 2. The cell is not balanced yet, and its rows stand in ``signoff/pending``.
 
 Area
 ~~~~

@@ -31,7 +31,7 @@ original and rebuilt run on wddl_and2_1.
      - blocks the mission
      - judge the AC capacitance with every node at 0 V, report the operating
        figures without judging them
-     - plan step 6
+     - plan step 7
    * - R2
      - stick contacts on site edges, and outer-track diffusion 0.23 from a
        mirrored neighbour
@@ -44,19 +44,19 @@ original and rebuilt run on wddl_and2_1.
      - evaluate phases with a pair at 0,0 switch nothing, NED near 100%
      - blocks the mission
      - complementary assignments only in evaluate, 0,0 only in precharge
-     - plan step 9
+     - plan step 2
    * - R4
      - every side state at 5 by 5 takes about 5,000 simulations
      - breaks the CI limit
      - 4 by 4 tables for the slowest side state, scalar constraints by
        bisection
-     - plan step 7
+     - plan step 8
    * - R5
      - a planted fault caught by ``jaspr check`` reads as a failed build
      - blocks the mission
      - fast ``make layout`` and ``make extract``, check selector, fault command
        with ``says``
-     - plan steps 5 and 6
+     - plan steps 6 and 7
    * - R6
      - npc 0.20 from the edge meets the kit nand2_1's npc band
      - breaks a requirement
@@ -67,13 +67,13 @@ original and rebuilt run on wddl_and2_1.
      - breaks a requirement
      - breaks fail everywhere, steps off the template fail only in our own
        library
-     - plan step 6
+     - plan step 7
    * - R8
      - one pass over the vectors misses energy carried from the previous cycle
      - breaks a requirement
      - every ordered pair up to 3 input pairs, de Bruijn order, warm-up cycle
        left out
-     - plan step 9
+     - plan step 2
    * - R9
      - an nfet of W 0.36 extracts as a device with no schematic or model
      - costs a day or more
@@ -94,65 +94,65 @@ original and rebuilt run on wddl_and2_1.
      - a layout-only pin swap leaves no netlist to characterise
      - breaks a requirement
      - two fault entries, one for lvs and one for logic
-     - plan steps 2 and 7
+     - plan steps 3 and 8
    * - R13
      - a neighbour's nwell overhang hides a notch at the shared edge
      - breaks a requirement
      - notch fault in the generator's template step, each cell's own bands
        judged near its edges
-     - plan step 6
+     - plan step 7
    * - R14
      - planted faults that snap away, hide under other shapes or match a
        traceback
      - breaks a requirement
      - each fault confirms its damage, ``says`` matches a finding line, no
        editable install
-     - plan steps 5 and 6
+     - plan steps 6 and 7
    * - R15
      - a value exactly at a limit fails in floating point
      - breaks a requirement
      - integer database units and attofarads, ties pass
      - integer database units in the generator, with cases at and just past
        each of its limits in ``tests/test_generate.py``; the checks' own in
-       plan steps 5 and 6
+       plan steps 6 and 7
    * - R16
      - nothing times the evaluate wave or the precharge hold race
      - breaks a requirement
      - OpenSTA on the routed block at tt and ss once Liberty exists
-     - plan step 7
+     - plan step 8
    * - R17
      - a same-row tap rule fails inner rows, a wide flop misses the edge-row
        gaps
      - breaks a requirement
      - taps judged through merged nwell, cells at most 28 sites
-     - ``tests/test_generate.py`` (width), taps in plan step 6
+     - ``tests/test_generate.py`` (width), taps in plan step 7
    * - R18
      - kit labels off the grid would give hundreds of false grid findings
      - breaks a requirement
      - labels reported apart from shapes, kit implant steps as notes
-     - plan steps 5 and 11
+     - plan steps 6 and 11
    * - R19
      - bad inputs and failed tools exit like a clean run or a finding
      - breaks a requirement
      - exit status 2 with a message for every bad input, every figure printed
-     - plan steps 5 and 9
+     - plan steps 2 and 6
    * - R20
      - the precharge key's polarity and pre's legal inputs
      - breaks a requirement
      - ``precharge = "CLK"``, pre's ``legal`` admits 0,0
      - ``signoff run`` logic on wddl_and2_1 with its legal inputs, 0,0
-       included; the precharge key with the clocked cells in plan steps 3 and 7
+       included; the precharge key with the clocked cells in plan steps 5 and 8
    * - R21
      - a pin taken as its whole net breaks the pair rule
      - blocks the mission
      - a pin is its access bar on a track, the rest of the net is OBS
-     - ``tests/test_generate.py`` (pair shapes), pairs check in plan step 5,
+     - ``tests/test_generate.py`` (pair shapes), pairs check in plan step 6,
        routing in plan step 4
    * - R22
      - clock-gated flop outputs hide setup and hold from the sign-off
      - breaks a requirement
      - two ff groups, own setup and hold bench
-     - plan step 8
+     - plan step 9
    * - R23
      - any kit logic cell in the block stops the routed LVS
      - breaks a requirement
@@ -168,17 +168,17 @@ original and rebuilt run on wddl_and2_1.
      - breaks the CI limit
      - own characteriser at 5 ps, venvs outside ``build/``, few tests with
        models
-     - plan steps 7 and 9
+     - plan steps 2 and 8
    * - R26
      - a flop drawn like two kit flops needs about 34 sites
      - costs a day or more
      - wider cells kept to inner rows by the floorplan
-     - plan steps 3 and 4
+     - plan steps 4 and 5
    * - R27
      - a hold clamped to 0 is never disturbed 30% short of it
      - breaks a requirement
      - holds stated as measured, negative ones included
-     - plan steps 7 and 8
+     - plan steps 8 and 9
 
 The track and site values that R2 and R17 rest on are compared with the
 platform's ``make_tracks.tcl`` and technology LEF by ``tests/test_spec.py``.
@@ -222,7 +222,7 @@ cycles after one warm-up cycle. The fifth needs no simulation.
        added, so the two figures differ
    * - wddl_dff_1 as two ordinary flops
      - storage that returns to 0,0 before each new pair, or a matched dummy
-       for repeats, with the bench run on the schematic in plan step 3
+       for repeats, with the bench run on the schematic in plan step 5
      - ``plan:bench:wddl_dff_1_schematic``
      - ``two_flops.spice``, two sky130_fd_sc_hd__dfxtp_1 as a stand-in: 35.0 fJ
        in cycles that repeat the data against 78.0 fJ in cycles that change
@@ -236,6 +236,6 @@ cycles after one warm-up cycle. The fifth needs no simulation.
        throughout (6.0 fJ on repeats, 11.8 fJ on changes)
    * - CI not running ``jaspr check`` on the built library
      - ``make test`` runs ``jaspr check`` on the library and the routed DEF
-       once the checks exist, plan steps 5 and 6
+       once the checks exist, plan steps 6 and 7
      - ``plan:check:ci``
      - no simulation, a gap in what CI runs

@@ -1,4 +1,4 @@
-DECKS := output_load input_charge pin_capacitance two_flops pre_stand_in
+DECKS := output_load input_charge pin_capacitance pin_capacitance_ss two_flops pre_stand_in
 
 .PHONY: all extract $(DECKS)
 
@@ -7,7 +7,7 @@ all: $(DECKS)
 extract:
 	cd ../.. && signoff extract signoff/wddl.toml wddl_and2_1
 
-output_load input_charge pin_capacitance: extract
+output_load input_charge pin_capacitance pin_capacitance_ss: extract
 
 # ngspice reads .spiceinit from the working directory, so every deck runs from here
 $(DECKS):

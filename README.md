@@ -11,7 +11,7 @@ Two commands, from the repository root:
     make          # virtual environments, schematic netlists, GDS, LEF and Magic views under build/
     make test     # pytest, then signoff run signoff/wddl.toml
 
-`make test` builds what `make` builds first. `.ci/run` installs what is missing and runs `make test`. Once `jaspr check` exists (plan steps 5 and 6), `make test` runs it with every check on the freshly built library, and its tap check on the routed DEF, and fails on any non-zero exit status; until then this stands in `signoff/pending` as `plan:check:ci`.
+`make test` builds what `make` builds first. `.ci/run` installs what is missing and runs `make test`. Once `jaspr check` exists (plan steps 6 and 7), `make test` runs it with every check on the freshly built library, and its tap check on the routed DEF, and fails on any non-zero exit status; until then this stands in `signoff/pending` as `plan:check:ci`.
 
 ## Tools
 
