@@ -44,7 +44,7 @@ original and rebuilt run on wddl_and2_1.
      - evaluate phases with a pair at 0,0 switch nothing, NED near 100%
      - blocks the mission
      - complementary assignments only in evaluate, 0,0 only in precharge
-     - plan step 2
+     - ``tests/test_balance.py`` (no evaluate with a pair at 0,0)
    * - R4
      - every side state at 5 by 5 takes about 5,000 simulations
      - breaks the CI limit
@@ -73,7 +73,8 @@ original and rebuilt run on wddl_and2_1.
      - breaks a requirement
      - every ordered pair up to 3 input pairs, de Bruijn order, warm-up cycle
        left out
-     - plan step 2
+     - ``tests/test_balance.py`` (sequences), de Bruijn data for sequential
+       cells in plan step 5
    * - R9
      - an nfet of W 0.36 extracts as a device with no schematic or model
      - costs a day or more
@@ -135,7 +136,9 @@ original and rebuilt run on wddl_and2_1.
      - bad inputs and failed tools exit like a clean run or a finding
      - breaks a requirement
      - exit status 2 with a message for every bad input, every figure printed
-     - plan steps 2 and 6
+     - ``tests/test_balance.py`` for the bench (a missing, garbled or
+       truncated figure and an unsettled output exit 1), ``jaspr check`` in
+       plan step 6
    * - R20
      - the precharge key's polarity and pre's legal inputs
      - breaks a requirement
@@ -168,7 +171,8 @@ original and rebuilt run on wddl_and2_1.
      - breaks the CI limit
      - own characteriser at 5 ps, venvs outside ``build/``, few tests with
        models
-     - plan steps 2 and 8
+     - the bench at 5 ps and its tests without the kit's models
+       (``tests/test_balance.py``), the characteriser in plan step 8
    * - R26
      - a flop drawn like two kit flops needs about 34 sites
      - costs a day or more
@@ -189,10 +193,11 @@ concerns, are tested in ``tests/test_stick.py``.
 Second review
 -------------
 
-The issue "Cases from a second review of the plan" raised five further cases. The parts they concern
-are not built yet, so the rule for each is stated in the Row template and rules
-document, section Charge-balance benches, or is left to a step of the plan, and
-each stands in ``signoff/pending`` under the row named. The first four were
+The issue "Cases from a second review of the plan" raised five further cases.
+The rule for each is stated in the Row template and rules document, section
+Charge-balance benches, or is left to a step of the plan. The balance bench
+now follows the first two rules, and the other three stand in
+``signoff/pending`` under the row named. The first four were
 each shown by a short study at tt in ``benches/study`` (``make -C
 benches/study``), with ideal 50 ps input ramps, 2 ns phases, a 1 ps step and 16
 cycles after one warm-up cycle. The fifth needs no simulation.
@@ -208,7 +213,7 @@ cycles after one warm-up cycle. The fifth needs no simulation.
    * - output load of the balance benches
      - one wddl_and2_1 input pin on each output, no added capacitor, NED and
        NSD judged at that load only
-     - ``plan:bench:load``
+     - built, ``jaspr bench balance``
      - ``output_load.spice`` on the extracted wddl_and2_1: NED 17.2% and NSD
        6.7% with no load, 3.4% and 1.2% with 25 fF on each output, 13.2% and
        5.0% with one wddl_and2_1 input pin on each output. The spread is about
@@ -216,7 +221,7 @@ cycles after one warm-up cycle. The fifth needs no simulation.
    * - input charge at operating bias
      - the rising input charge times VDD is added to each cycle, and the worse
        of the figures with and without it is reported
-     - ``plan:bench:input_charge``
+     - built, ``jaspr bench balance``
      - ``input_charge.spice``, pin load: the inputs draw 10.5 to 12.0 fJ a
        cycle with the data, and NED moves from 13.2% to 6.5% when that term is
        added, so the two figures differ
@@ -239,3 +244,83 @@ cycles after one warm-up cycle. The fifth needs no simulation.
        once the checks exist, plan steps 6 and 7
      - ``plan:check:ci``
      - no simulation, a gap in what CI runs
+
+After the first cell
+--------------------
+
+The first cell's results moved the balance bench ahead of every other cell, and
+a further review of the plan's new steps 2 to 4 raised R28 to R35. Step
+numbers in this document follow the current Order of work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 13 28 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R28
+     - the NAND stack's series node floats in precharge and keeps the last
+       evaluate's charge, so the first wddl_and2_1 read NED 13.2% with one pin
+       load
+     - blocks the mission
+     - every series node is set in precharge and swings on one rail of one
+       pair only, and diffusion loads match what remains
+     - the rows ``wddl_and2_1_ned`` and ``wddl_and2_1_nsd`` at tt and ss
+       through ``[[bench]] wddl_and2_1_balance``, and the sequence tests of
+       ``tests/test_balance.py``
+   * - R29
+     - the first wddl_and2_1 was 1.3 to 1.8 times slower than the kit's
+       and2_1 and or2_1
+     - breaks a requirement
+     - rising delay within 1.2 times the matching kit cell at the bench load
+       and at 10 fF
+     - ``make compare`` (``benches/compare.txt``) and the table of Cells,
+       section wddl_and2_1
+   * - R30
+     - wddl_pre_1 cannot meet its rows if the charge of its static A pair
+       counts
+     - blocks the mission
+     - A's charge is printed apart as ``a_change_fj``, and the cell draws the
+       same from VPWR and PRE on a repeat and on a change
+     - plan step 3
+   * - R31
+     - wddl_ao22_1 as XOR and as MUX2 was printed but judged by no row
+     - breaks a requirement
+     - a cell used several ways is judged on the worst of its runs, and the
+       XOR and MUX2 runs cover every ordered pair
+     - plan step 3
+   * - R32
+     - the tolerance cases left out NSD inside its limit and the skew, and a
+       bench that judged limits would void its own figures
+     - breaks a requirement
+     - figure cases inside and past NED, NSD and skew in both orders,
+       asserted to the last printed digit, and only simulation and
+       measurement failures exit non-zero
+     - ``tests/test_balance.py``
+   * - R33
+     - the bench would read a stale ``build/extracted``, and the routed check
+       would fail on a clean clone
+     - breaks a requirement
+     - the bench takes signoff's netlist, header and corner, and extracts
+       first when run alone. ``make test`` builds the block before
+       ``signoff run``
+     - ``jaspr/cli.py`` under ``[[bench]] wddl_and2_1_balance`` and CI on a
+       clean clone for the bench, plan step 4 for the block
+   * - R34
+     - the 2% pin-capacitance rule goes unmeasured while the cells gain new
+       devices
+     - costs a day or more
+     - the pin-capacitance study at tt and ss in steps 2 and 3
+     - ``benches/study/pin_capacitance.spice`` and ``pin_capacitance_ss.spice``
+       with the table of Cells, section wddl_and2_1, and
+       ``tests/test_schematic.py`` on the schematic. The AO cells follow in
+       plan step 3
+   * - R35
+     - a locked row cannot carry the attempts of ``out_of_reach``
+     - breaks a requirement
+     - an unmet row stays pending with its figures, and the cell's document
+       records the attempts
+     - ``signoff/pending`` and Cells, section wddl_and2_1

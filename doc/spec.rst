@@ -440,6 +440,10 @@ Two cells need their own sequence.
   balance bench runs on the schematic before the cell is laid out, in plan
   step 5.
 
+The energy figures come from the cycles of the order above, in which all
+inputs move together. The cycles with a late pair follow them in the same
+transient and serve the skew alone.
+
 A delay runs from the 50% crossing of the latest input that moved before the
 output to the 50% crossing of the output, both at the cell's pins. Within one
 arrival pattern, the delay of each output rail is its slowest over the

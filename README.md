@@ -9,7 +9,7 @@ The library holds one cell so far, wddl_and2_1. What the plan holds and is not b
 Two commands, from the repository root:
 
     make          # virtual environments, schematic netlists, GDS, LEF and Magic views under build/
-    make test     # pytest, then signoff run signoff/wddl.toml
+    make test     # pytest, the routing trial, then signoff run signoff/wddl.toml
 
 `make test` builds what `make` builds first. `.ci/run` installs what is missing and runs `make test`. Once `jaspr check` exists (plan steps 6 and 7), `make test` runs it with every check on the freshly built library, and its tap check on the routed DEF, and fails on any non-zero exit status; until then this stands in `signoff/pending` as `plan:check:ci`.
 
@@ -20,8 +20,9 @@ The project needs these on PATH, with `PDK_ROOT` pointing at the process kits (s
 | tool | used for |
 |---|---|
 | python3 (3.11) | the virtual environments `.venv/jaspr` and `.venv/hdl21` |
-| magic | the `.mag` view of each cell, and DRC, extraction and LVS under `signoff` |
-| klayout, netgen, ngspice | DRC, LVS and simulation under `signoff`, and the studies in `benches/study` |
+| magic | the `.mag` view of each cell, the kit's cells for the balance bench, and DRC, extraction and LVS under `signoff` |
+| klayout, netgen, ngspice | DRC, LVS and simulation under `signoff`, the balance bench `jaspr bench balance`, and the studies in `benches/study` |
+| openroad | the routing trial of sixteen cells, `make route` |
 | signoff | the project's sign-off: DRC, abutment, LVS, extraction, LEF and the rest |
 | make, rsync | the build, and `make lock` |
 
@@ -39,4 +40,10 @@ The project needs these on PATH, with `PDK_ROOT` pointing at the process kits (s
 
 ## Documents
 
-The reference manual is in `doc/`: the specification of the row template and rules (`spec.rst`), the stick format (`stick.rst`), the cells (`cells.rst`) and the design review (`design_review.rst`).
+## Benches
+
+`jaspr bench balance CELL` runs the charge-balance bench on a cell. Under `signoff run` it is the bench `wddl_and2_1_balance`, whose figures the locked rows judge at tt and ss. `make compare` runs it on wddl_and2_1 and on the kit's and2_1 and or2_1 and writes `benches/compare.txt`. `make route` places and routes sixteen wddl_and2_1 with the platform's taps and power grid and writes `benches/route/report.txt`.
+
+## Documents
+
+The reference manual is in `doc/`: the specification of the row template and rules (`spec.rst`), the stick format (`stick.rst`), the command reference (`jaspr.rst`), the cells (`cells.rst`) and the design review (`design_review.rst`).
