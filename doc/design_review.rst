@@ -269,16 +269,19 @@ numbers in this document follow the current Order of work.
      - every series node is set in precharge and swings on one rail of one
        pair only, and diffusion loads match what remains
      - the rows ``wddl_and2_1_ned`` and ``wddl_and2_1_nsd`` at tt and ss
-       through ``[[bench]] wddl_and2_1_balance``, and the sequence tests of
-       ``tests/test_balance.py``
+       through ``[[bench]] wddl_and2_1_balance``, which still fail on the drawn
+       cell, and the sequence tests of ``tests/test_balance.py``. The balanced
+       schematic meets them in ``make compare`` and is not drawn yet
+       (``plan:cell:wddl_and2_1_balanced``)
    * - R29
      - the first wddl_and2_1 was 1.3 to 1.8 times slower than the kit's
        and2_1 and or2_1
      - breaks a requirement
      - rising delay within 1.2 times the matching kit cell at the bench load
        and at 10 fF
-     - ``make compare`` (``benches/compare.txt``) and the table of Cells,
-       section wddl_and2_1
+     - ``make compare`` (``benches/compare.txt``) and the tables of Cells,
+       which show the balanced schematic within 1.2 times at both loads and
+       corners and the drawn cell outside
    * - R30
      - wddl_pre_1 cannot meet its rows if the charge of its static A pair
        counts
@@ -315,9 +318,11 @@ numbers in this document follow the current Order of work.
      - costs a day or more
      - the pin-capacitance study at tt and ss in steps 2 and 3
      - ``benches/study/pin_capacitance.spice`` and ``pin_capacitance_ss.spice``
-       with the table of Cells, section wddl_and2_1, and
-       ``tests/test_schematic.py`` on the schematic. The AO cells follow in
-       plan step 3
+       on the extracted cell, the two schematic decks and
+       ``tests/test_schematic.py`` on the balanced schematic, with their
+       tables in Cells. The X pair misses at ss on both
+       (``plan:cell:wddl_and2_1_output_pins``). The AO cells follow in plan
+       step 3
    * - R35
      - a locked row cannot carry the attempts of ``out_of_reach``
      - breaks a requirement

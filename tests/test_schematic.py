@@ -1,3 +1,5 @@
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +13,7 @@ import spicefix  # noqa: E402
 
 HDL21_PYTHON = ROOT / ".venv" / "hdl21" / "bin" / "python"
 COMMITTED = ROOT / "cells" / "spice" / "wddl_and2_1.spice"
+STUDY = ROOT / "benches" / "study" / "wddl_and2_1_balanced.spice"
 PORTS = ["A_T", "A_F", "B_T", "B_F", "X_T", "X_F", "VGND", "VNB", "VPB", "VPWR"]
 
 # shaped like hdl21 7.0.0 spice output, with the ports and module name scrambled
@@ -67,9 +70,19 @@ def test_multiplier_is_m_and_never_mult():
     assert "mult" not in text
     devices = [line for line in text.splitlines() if line.startswith("X")]
     assert devices == [
-        "Xnand_na sn A_T VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1",
-        "Xinv_pt X_T nt VPWR VPB sky130_fd_pr__pfet_01v8 w=0.56 l=0.15 m=2",
+        "Xnand_na sn A_T VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15"
+        " ad=0.1595 as=0.1595 pd=1.68 ps=1.68 m=1",
+        "Xinv_pt X_T nt VPWR VPB sky130_fd_pr__pfet_01v8 w=0.56 l=0.15"
+        " ad=0.1624 as=0.1624 pd=1.7 ps=1.7 m=2",
     ]
+
+
+def test_junctions_given_by_the_module_are_kept():
+    text = RAW.replace("ad='int((nf+1)/2) * w/nf * 0.29'", "ad='0.2'").replace(
+        "pd='2*int((nf+1)/2) * (w/nf + 0.29)'", "pd='1.3'"
+    )
+    device = spicefix.parse(text).devices[0]
+    assert device.junctions == pytest.approx({"ad": 0.2, "as": 0.1595, "pd": 1.3, "ps": 1.68})
 
 
 def test_first_line_names_the_generator():
@@ -110,6 +123,8 @@ def test_output_reads_back_unchanged():
         pytest.param(RAW.replace("mult='2'", "mult='1.5'"), id="fractional multiplier"),
         pytest.param(RAW.replace("nf='1' sa", "nf='2' sa"), id="fingers"),
         pytest.param(RAW.replace("sd='0' mult='2'", "sd='0' mult='2' bogus=''1'"), id="garbled parameter"),
+        pytest.param(RAW.replace("ad='int((nf+1)/2) * w/nf * 0.29'", "ad='w*0.3'"), id="junction expression"),
+        pytest.param(RAW.replace("pd='2*int((nf+1)/2) * (w/nf + 0.29)'", "pd='-1.3'"), id="negative junction"),
         pytest.param(RAW.replace("xinv_pt", "rinv_pt"), id="not an instance"),
         pytest.param(RAW.replace("xinv_pt", "xnand_na"), id="repeated instance"),
     ],
@@ -151,14 +166,52 @@ def test_committed_rails_are_balanced():
         assert area[(model, "nt")] == pytest.approx(area[(model, "nf")])
 
 
+def test_study_outputs_are_alike():
+    # the study's input pins are matched by capacitance, not by gate area, since the
+    # two rails carry different extra devices
+    subckt = spicefix.parse(STUDY.read_text())
+    area = {}
+    for device in subckt.devices:
+        key = (device.model, device.nodes[1])
+        area[key] = area.get(key, 0.0) + device.w * device.l * device.m
+    for model in spicefix.DEVICES:
+        assert area[(model, "nt")] == pytest.approx(area[(model, "nf")])
+    drains = {}
+    for device in subckt.devices:
+        for node in (device.nodes[0], device.nodes[2]):
+            if node in ("X_T", "X_F"):
+                key = (device.model, node)
+                drains[key] = drains.get(key, 0.0) + device.w * device.m
+    for model in spicefix.DEVICES:
+        assert drains[(model, "X_T")] == pytest.approx(drains[(model, "X_F")])
+
+
 @pytest.mark.hdl21
-def test_writer_matches_committed_netlist(tmp_path):
+@pytest.mark.parametrize("flags, committed", [([], COMMITTED), (["--study"], STUDY)], ids=["cell", "study"])
+def test_writer_matches_committed_netlist(tmp_path, flags, committed):
     if not HDL21_PYTHON.exists():
         pytest.fail(f"{HDL21_PYTHON.relative_to(ROOT)} is missing; run `make venv-hdl21` first")
     out = tmp_path / "wddl_and2_1.spice"
     subprocess.run(
-        [str(HDL21_PYTHON), "cells/schematic/netlist.py", "wddl_and2_1", str(out)],
+        [str(HDL21_PYTHON), "cells/schematic/netlist.py", *flags, "wddl_and2_1", str(out)],
         cwd=ROOT,
         check=True,
     )
-    assert out.read_bytes() == COMMITTED.read_bytes()
+    assert out.read_bytes() == committed.read_bytes()
+
+
+@pytest.mark.models
+@pytest.mark.skipif(not shutil.which("ngspice"), reason="ngspice is not on PATH")
+@pytest.mark.parametrize("deck", [
+    "schematic_pin_capacitance.spice",
+    pytest.param("schematic_pin_capacitance_ss.spice", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: X_T and X_F read 6.6% apart at ss, from the drain and source "
+                            "orientation of dummy_nx and dummy_px; 0.6% at tt")),
+])
+def test_study_pins_within_two_percent(deck):
+    # gate areas differ between the rails by design, so the pairs are held by capacitance
+    done = subprocess.run(["ngspice", "-b", deck], cwd=ROOT / "benches" / "study", capture_output=True, text=True)
+    spreads = dict(re.findall(r"(?m)^([abx])_spread_pct = (\S+)$", done.stdout))
+    assert set(spreads) == {"a", "b", "x"}, done.stdout[-500:]
+    for pair, spread in spreads.items():
+        assert float(spread) <= 2.0, f"pair {pair} is {spread}% apart"

@@ -1,4 +1,5 @@
-DECKS := output_load input_charge pin_capacitance pin_capacitance_ss two_flops pre_stand_in
+DECKS := output_load input_charge pin_capacitance pin_capacitance_ss two_flops pre_stand_in \
+	schematic_pin_capacitance schematic_pin_capacitance_ss
 
 .PHONY: all extract $(DECKS)
 
