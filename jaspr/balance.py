@@ -5,7 +5,7 @@ import re
 import shutil
 import subprocess
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
 
@@ -96,16 +96,16 @@ def de_bruijn(symbols):
     """Every ordered pair of the symbols once, as a cyclic sequence of symbols**2 terms."""
     sequence, word = [], [0] * 3
 
-    def extend(t, p):
-        if t > 2:
-            if 2 % p == 0:
-                sequence.extend(word[1:p + 1])
+    def extend(depth, period):
+        if depth > 2:
+            if 2 % period == 0:
+                sequence.extend(word[1:period + 1])
             return
-        word[t] = word[t - p]
-        extend(t + 1, p)
-        for symbol in range(word[t - p] + 1, symbols):
-            word[t] = symbol
-            extend(t + 1, t)
+        word[depth] = word[depth - period]
+        extend(depth + 1, period)
+        for symbol in range(word[depth - period] + 1, symbols):
+            word[depth] = symbol
+            extend(depth + 1, depth)
 
     extend(1, 1)
     return sequence
@@ -126,7 +126,8 @@ def energy_order(count):
 
 
 def patterns(inputs):
-    """Arrival patterns for the skew: together, and each input alone late or alone early."""
+    """Arrival patterns for the skew besides all together: each input alone late, and with three
+    or more inputs each alone early."""
     found = []
     for name in inputs:
         found.append((f"{name} last", (name,)))
@@ -429,12 +430,12 @@ def wanted(names):
             found.append(name)
         for levels in record.get("levels", {}).values():
             found += [name for name, _, _ in levels]
-        for edges_ in record.get("outputs", {}).values():
-            found += [name for name, _ in edges_]
+        for crossings in record.get("outputs", {}).values():
+            found += [name for name, _ in crossings]
     return found
 
 
-def describe(setup, cycle):
+def describe(cycle):
     return " ".join(f"{name}={int(value)}" for name, value in cycle.values.items())
 
 
@@ -447,7 +448,7 @@ def settle(setup, cycles, names, values, vdd):
                 target = vdd if high else 0.0
                 if abs(level - target) > limit:
                     raise BenchError(f"{out} did not settle in the {phase} phase of cycle {cycle.index} "
-                                     f"({describe(setup, cycle)}, {cycle.pattern}): {level:.3f} V against {target:g} V")
+                                     f"({describe(cycle)}, {cycle.pattern}): {level:.3f} V against {target:g} V")
 
 
 def delays(setup, cycles, names, values):

@@ -1,9 +1,7 @@
-import math
 import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -351,6 +349,7 @@ def fake_ngspice(tmp_path, log):
 @pytest.mark.parametrize("damage, message", [
     (lambda text: text.replace("\nq_supply_4 = ", "\nq_supply_4_lost = "), "measure q_supply_4 is missing"),
     (lambda text: text[: len(text) // 3], "ngspice output is truncated"),
+    (lambda text: re.sub(r"(?m)^(q_a_t_3 = ).*$", r"\g<1>1.2e-1e5", text), "q_a_t_3 = 1.2e-1e5, which is not a number"),
     (lambda text: re.sub(r"(?m)^(v_x_t_7_e = ).*$", r"\g<1>0.9", text), "X_T did not settle in the evaluate phase of cycle 7"),
 ])
 def test_cli_exits_non_zero(tmp_path, capsys, monkeypatch, damage, message):
