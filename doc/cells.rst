@@ -142,7 +142,7 @@ B     ss        1407        1406        0.1%
 X     ss        1595        1710        6.7%
 ====  ========  ==========  ==========  ==========
 
-The X pair misses the 2% rule at ss. The same difference appears on the balanced schematic below, and it follows the dummies between the output drains. Exchanging drain and source of dummy_nx and dummy_px on the schematic moves the extra 200 aF from X_F to X_T at ss, while at tt the two orientations differ by 0.6% only. The output pair of the next layout therefore needs dummies whose drain and source sides are alike in the extracted netlist. Without its stub, B_F read 1253 aF at tt, 10.8% below B_T.
+The X pair misses the 2% rule at ss. The same difference appears on the balanced schematic below, and it follows the dummies between the output drains. Exchanging drain and source of dummy_nx and dummy_px on the balanced schematic moves the extra 200 aF from X_F to X_T at ss, where the pair reads 0.6% apart at tt in the first orientation. The output pair of the next layout therefore needs dummies whose drain and source sides are alike in the extracted netlist. Without its stub, B_F read 1253 aF at tt, 10.8% below B_T.
 
 Balanced redesign
 -----------------

@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -279,7 +278,6 @@ def hand_arguments(tmp_path, netlist):
             "--header", str(CASES / "header.spice"), "--out", str(tmp_path / "run")]
 
 
-@pytest.mark.skipif(not shutil.which("ngspice"), reason="ngspice is not on PATH")
 def test_energy_is_c_v_squared(tmp_path, capsys):
     code, out, err = run_cli(hand_arguments(tmp_path, stand_in(tmp_path)), capsys)
     assert code == 0, err
@@ -319,7 +317,6 @@ def single_arc(tmp_path, cells, pin, out):
     return float(found["rise"]) * 1e12, float(found["fall"]) * 1e12
 
 
-@pytest.mark.skipif(not shutil.which("ngspice"), reason="ngspice is not on PATH")
 def test_skew_against_single_arcs(tmp_path, capsys):
     cells = stand_in(tmp_path, "10k", "13k")
     code, out, err = run_cli(hand_arguments(tmp_path, cells), capsys)

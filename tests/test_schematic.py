@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -154,12 +153,16 @@ def test_unpaired_pin_raises():
         spicefix.port_order(["A", "A_F"], ["X_T", "X_F"])
 
 
-def test_committed_rails_are_balanced():
-    subckt = spicefix.parse(COMMITTED.read_text())
+def gate_areas(path):
     area = {}
-    for device in subckt.devices:
+    for device in spicefix.parse(path.read_text()).devices:
         key = (device.model, device.nodes[1])
         area[key] = area.get(key, 0.0) + device.w * device.l * device.m
+    return area
+
+
+def test_committed_rails_are_balanced():
+    area = gate_areas(COMMITTED)
     for model in spicefix.DEVICES:
         for pin in ("A", "B"):
             assert area[(model, pin + "_T")] == pytest.approx(area[(model, pin + "_F")])
@@ -169,15 +172,11 @@ def test_committed_rails_are_balanced():
 def test_study_outputs_are_alike():
     # the study's input pins are matched by capacitance, not by gate area, since the
     # two rails carry different extra devices
-    subckt = spicefix.parse(STUDY.read_text())
-    area = {}
-    for device in subckt.devices:
-        key = (device.model, device.nodes[1])
-        area[key] = area.get(key, 0.0) + device.w * device.l * device.m
+    area = gate_areas(STUDY)
     for model in spicefix.DEVICES:
         assert area[(model, "nt")] == pytest.approx(area[(model, "nf")])
     drains = {}
-    for device in subckt.devices:
+    for device in spicefix.parse(STUDY.read_text()).devices:
         for node in (device.nodes[0], device.nodes[2]):
             if node in ("X_T", "X_F"):
                 key = (device.model, node)
@@ -201,7 +200,6 @@ def test_writer_matches_committed_netlist(tmp_path, flags, committed):
 
 
 @pytest.mark.models
-@pytest.mark.skipif(not shutil.which("ngspice"), reason="ngspice is not on PATH")
 @pytest.mark.parametrize("deck", [
     "schematic_pin_capacitance.spice",
     pytest.param("schematic_pin_capacitance_ss.spice", marks=pytest.mark.xfail(
