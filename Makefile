@@ -5,9 +5,7 @@ JASPR_STAMP := .venv/jaspr/installed
 HDL21_STAMP := .venv/hdl21/installed
 SIGNOFF := signoff/wddl.toml
 
-STUDY := benches/study/wddl_and2_1_balanced.spice
-
-.PHONY: all venv venv-jaspr venv-hdl21 netlists study spice layout lef mag test pytest signoff extract compare route lock clean
+.PHONY: all venv venv-jaspr venv-hdl21 netlists spice layout lef mag test pytest signoff extract compare route lock clean
 
 all: netlists layout mag
 
@@ -33,12 +31,6 @@ netlists: $(CELLS:%=build/spice/%.spice)
 
 build/spice/%.spice: cells/schematic/wddl.py cells/schematic/netlist.py cells/schematic/spicefix.py | $(HDL21_STAMP)
 	$(HDL21) cells/schematic/netlist.py $* $@
-
-# the balanced redesign of wddl_and2_1, simulated with --netlist until it is drawn
-study: $(STUDY)
-
-$(STUDY): cells/schematic/wddl.py cells/schematic/netlist.py cells/schematic/spicefix.py | $(HDL21_STAMP)
-	$(HDL21) cells/schematic/netlist.py --study wddl_and2_1 $@
 
 spice: netlists
 	cp $(CELLS:%=build/spice/%.spice) cells/spice/

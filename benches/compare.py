@@ -11,7 +11,7 @@ OR2 = "sky130_fd_sc_hs__or2_1"
 # label, bench arguments, outputs whose rising delay is shown, cells whose boxes make the area
 RUNS = [
     ("wddl_and2_1", ["wddl_and2_1"], ["x_t", "x_f"], ["wddl_and2_1"]),
-    ("balanced, schematic", ["wddl_and2_1", "--netlist", "benches/study/wddl_and2_1_balanced.spice"], ["x_t", "x_f"], []),
+    ("wddl_and2_1 schematic", ["wddl_and2_1", "--schematic"], ["x_t", "x_f"], []),
     ("and2_1 + or2_1", [AND2, "--pair", OR2], ["x_t", "x_f"], [AND2, OR2]),
     ("and2_1 + or2_1, swapped", [AND2, "--pair", OR2, "--swap"], ["x_t", "x_f"], [AND2, OR2]),
     ("and2_1 single-ended", [AND2, "--single"], ["x"], [AND2]),

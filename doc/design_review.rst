@@ -268,20 +268,19 @@ numbers in this document follow the current Order of work.
      - blocks the mission
      - every series node is set in precharge and swings on one rail of one
        pair only, and diffusion loads match what remains
-     - the rows ``wddl_and2_1_ned`` and ``wddl_and2_1_nsd`` at tt and ss
-       through ``[[bench]] wddl_and2_1_balance``, which still fail on the drawn
-       cell, and the sequence tests of ``tests/test_balance.py``. The balanced
-       schematic meets them in ``make compare`` and is not drawn yet
-       (``plan:cell:wddl_and2_1_balanced``)
+     - the rows ``wddl_and2_1_ned`` and ``wddl_and2_1_nsd``, which the
+       redrawn cell passes at tt and ss through ``[[bench]]
+       wddl_and2_1_balance``, and the sequence tests of
+       ``tests/test_balance.py``
    * - R29
      - the first wddl_and2_1 was 1.3 to 1.8 times slower than the kit's
        and2_1 and or2_1
      - breaks a requirement
      - rising delay within 1.2 times the matching kit cell at the bench load
        and at 10 fF
-     - ``make compare`` (``benches/compare.txt``) and the tables of Cells,
-       which show the balanced schematic within 1.2 times at both loads and
-       corners and the drawn cell outside
+     - ``make compare`` (``benches/compare.txt``) and the tables of Cells.
+       The redrawn cell is 1.22 to 1.27 times the kit's cells, its schematic
+       within 1.2 (``plan:figure:wddl_and2_1_drive``)
    * - R30
      - wddl_pre_1 cannot meet its rows if the charge of its static A pair
        counts
@@ -318,9 +317,8 @@ numbers in this document follow the current Order of work.
      - costs a day or more
      - the pin-capacitance study at tt and ss in steps 2 and 3
      - ``benches/study/pin_capacitance.spice`` and ``pin_capacitance_ss.spice``
-       on the extracted cell, the two schematic decks and
-       ``tests/test_schematic.py`` on the balanced schematic, with their
-       tables in Cells. The X pair misses at ss on both
+       on the extracted cell, run by ``tests/test_schematic.py``, with the
+       table in Cells. The X pair misses at ss
        (``plan:cell:wddl_and2_1_output_pins``). The AO cells follow in plan
        step 3
    * - R35

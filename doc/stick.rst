@@ -266,41 +266,42 @@ From ``cells/stick/wddl_and2_1.stick``:
 
 .. code-block:: text
 
-   cell wddl_and2_1 12
+   cell wddl_and2_1 20
 
-   diff n 0.595 1.065 2 : nt B_T (sn) A_T VGND - VGND A_F nf B_F VGND - VGND nt X_T VGND X_F nf VGND
-   diff p 1.84 2.40 2 : VPWR B_T nt A_T VPWR - (VPWR) A_F (sp) B_F nf VPWR VPWR nt X_T VPWR X_F nf VPWR
+   diff n 0.24 1.14 14 : sn A_T VGND
+   diff n 0.44 1.02 16 : VGND - VGND
+   diff n 0.44 1.14 18 : VGND A_F nf
 
-   pcon A_T 6,1.42
-   poly A_T 5,1.42 6,1.42
-   pcon A_F 8,1.42
-   poly A_F 8,1.42 9,1.42
-   pin A_T input 3 3 4
-   pin A_F input 4 3 4
+   pcon A_T 16,1.42
+   poly A_T 11,1.71 11,1.42 16,1.42
+   pcon A_F 18,1.42
+   poly A_F 18,1.42 19,1.42
+   pin A_T input 8 3 4
+   pin A_F input 9 3 4
 
-   li X_T 16,0.79 16,2.12
-   li X_F 18,0.79 18,2.12
-   pin X_T output 8 2 5
-   pin X_F output 9 2 5
+   diff n 0.595 1.315 30 : VGND nt X_T VGND X_F nf VGND
+   diff p 1.84 2.69 30 : VPWR nt X_T VPWR X_F nf VPWR
+   li X_T 32,0.79 32,2.12
+   li X_F 34,0.79 34,2.12
+   pin X_T output 16 2 4
+   pin X_F output 17 2 4
 
-   pcon VGND 17,0.32 wide
-   poly VGND 17,0.32 17,0.60
-   li VGND 17,0.32 17,0
+   pcon VGND 33,0.32 wide
+   poly VGND 33,0.32 33,0.60
+   li VGND 33,0.32 33,0
 
-The cell is 12 sites wide. Both strips start at column 2, the first track
-inside the outer one. The n strip holds the true rail's NAND2 (drain ``nt``,
-gates B_T and A_T, stack node ``sn``), the false rail's NOR2 (gates A_F and
-B_F into ``nf``) and the n devices of the two output inverters. The ``-``
-columns carry no gate and join the supply nodes on either side through the
-diffusion. The p strip holds the matching p devices and a dummy at column 13
-tied to VPWR. Gates A_T, B_T, A_F, B_F, ``nt`` and ``nf`` join across the band.
+The cell is 20 sites wide. The three n strips shown join at the VGND nodes of
+columns 16 and 18 into one diffusion that narrows around the ``-`` column, which
+carries no gate and joins the two VGND nodes through the diffusion. nand_na at
+column 15 and nor_na at column 19 stand on either side.
 
-Pair A takes tall poly contacts on tracks 3 and 4, the pins' own tracks,
-reached from gate columns 5 and 9 by short poly stubs. Both pins span met1
-tracks 3 and 4, and A_F is A_T moved one track right.
+Pair A takes tall poly contacts in the band on tracks 8 and 9, the pins' own
+tracks. A_T's contact reaches the A_T gates at columns 11, 13 and 15 by a poly
+route at y 1.42, and A_F's reaches column 19 by a short stub. Both pins span
+met1 tracks 3 and 4, and A_F is A_T moved one track right.
 
-The output drains X_T and X_F stand on adjacent tracks 8 and 9 and share one
-diffusion with the dummy gate at column 17 between them. The li routes along
+The output drains X_T and X_F stand on adjacent tracks 16 and 17 and share one
+diffusion with the dummy gate at column 33 between them. The li routes along
 those tracks join each output's n and p drains, and each pin bar grows over its
 route and contact pads. The dummy is tied to VGND in the n strip by a wide
 contact below the ends of the output bars, and to VPWR in the p strip by one

@@ -28,7 +28,10 @@ PAIRS = [("A_T", "A_F"), ("B_T", "B_F"), ("X_T", "X_F")]
 
 # the dummies tie their gates off with contacts on their site edges, not on li1 tracks:
 # dummy_nx (VGND) and dummy_px (VPWR) at column 17, dummy_pnf (VPWR) at column 13
-TIES = {("VGND", 17), ("VPWR", 17), ("VPWR", 13)}
+TIES = {("VGND", 33), ("VPWR", 33)}
+
+# input contacts fed over met1 at the gate column they serve
+REMOTE = {("B_T", 21), ("B_F", 25)}
 
 
 @pytest.fixture(scope="module")
@@ -133,19 +136,20 @@ def test_diffusion_contacts_on_li1_tracks(layout):
     assert [(net, c) for net, c in on_diffusion if c % 2] == []
 
 
-def test_input_poly_contacts_on_li1_tracks(layout):
+def test_input_poly_contacts_on_li1_tracks(stick, layout):
     _, on_poly = contacts(layout)
     inputs = [pin.name for pin in layout.pins if pin.direction == "INPUT"]
-    assert inputs == ["A_T", "A_F", "B_T", "B_F"]
+    assert sorted(inputs) == ["A_F", "A_T", "B_F", "B_T"]
+    tracks = {pin.name: pin.track for pin in stick.pins}
     for name in inputs:
         columns = [c for net, c in on_poly if net == name]
-        assert columns, f"{name} has no poly contact"
-        assert all(c % 2 == 0 for c in columns), f"{name} contacts on columns {columns}"
+        assert 2 * tracks[name] in columns, f"{name} has no poly contact on its pin's track"
+        assert all(c % 2 == 0 or (name, c) in REMOTE for c in columns), f"{name} contacts on columns {columns}"
 
 
-def test_only_dummy_ties_leave_li1_tracks(layout):
+def test_only_ties_and_remote_gates_leave_li1_tracks(layout):
     _, on_poly = contacts(layout)
-    assert {(net, c) for net, c in on_poly if c % 2} == TIES
+    assert {(net, c) for net, c in on_poly if c % 2} == TIES | REMOTE
 
 
 # template
@@ -417,7 +421,7 @@ def test_labels_on_grid(layout):
 
 def test_lef_size_is_the_cell_box(layout, lef):
     assert f"SIZE {layout.width / 1000:.3f} BY {HEIGHT / 1000:.3f} ;" in lef
-    assert (layout.width, layout.height) == (12 * SITE_WIDTH, HEIGHT)
+    assert (layout.width, layout.height) == (20 * SITE_WIDTH, HEIGHT)
 
 
 # joined strips

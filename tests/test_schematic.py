@@ -12,7 +12,6 @@ import spicefix  # noqa: E402
 
 HDL21_PYTHON = ROOT / ".venv" / "hdl21" / "bin" / "python"
 COMMITTED = ROOT / "cells" / "spice" / "wddl_and2_1.spice"
-STUDY = ROOT / "benches" / "study" / "wddl_and2_1_balanced.spice"
 PORTS = ["A_T", "A_F", "B_T", "B_F", "X_T", "X_F", "VGND", "VNB", "VPB", "VPWR"]
 
 # shaped like hdl21 7.0.0 spice output, with the ports and module name scrambled
@@ -161,22 +160,14 @@ def gate_areas(path):
     return area
 
 
-def test_committed_rails_are_balanced():
+def test_committed_outputs_are_alike():
+    # the input pins are matched by capacitance, not by gate area, since the two
+    # rails carry different extra devices
     area = gate_areas(COMMITTED)
-    for model in spicefix.DEVICES:
-        for pin in ("A", "B"):
-            assert area[(model, pin + "_T")] == pytest.approx(area[(model, pin + "_F")])
-        assert area[(model, "nt")] == pytest.approx(area[(model, "nf")])
-
-
-def test_study_outputs_are_alike():
-    # the study's input pins are matched by capacitance, not by gate area, since the
-    # two rails carry different extra devices
-    area = gate_areas(STUDY)
     for model in spicefix.DEVICES:
         assert area[(model, "nt")] == pytest.approx(area[(model, "nf")])
     drains = {}
-    for device in spicefix.parse(STUDY.read_text()).devices:
+    for device in spicefix.parse(COMMITTED.read_text()).devices:
         for node in (device.nodes[0], device.nodes[2]):
             if node in ("X_T", "X_F"):
                 key = (device.model, node)
@@ -186,28 +177,30 @@ def test_study_outputs_are_alike():
 
 
 @pytest.mark.hdl21
-@pytest.mark.parametrize("flags, committed", [([], COMMITTED), (["--study"], STUDY)], ids=["cell", "study"])
-def test_writer_matches_committed_netlist(tmp_path, flags, committed):
+def test_writer_matches_committed_netlist(tmp_path):
     if not HDL21_PYTHON.exists():
         pytest.fail(f"{HDL21_PYTHON.relative_to(ROOT)} is missing; run `make venv-hdl21` first")
     out = tmp_path / "wddl_and2_1.spice"
     subprocess.run(
-        [str(HDL21_PYTHON), "cells/schematic/netlist.py", *flags, "wddl_and2_1", str(out)],
+        [str(HDL21_PYTHON), "cells/schematic/netlist.py", "wddl_and2_1", str(out)],
         cwd=ROOT,
         check=True,
     )
-    assert out.read_bytes() == committed.read_bytes()
+    assert out.read_bytes() == COMMITTED.read_bytes()
 
 
 @pytest.mark.models
 @pytest.mark.parametrize("deck", [
-    "schematic_pin_capacitance.spice",
-    pytest.param("schematic_pin_capacitance_ss.spice", marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: X_T and X_F read 6.6% apart at ss, from the drain and source "
-                            "orientation of dummy_nx and dummy_px; 0.6% at tt")),
+    "pin_capacitance.spice",
+    pytest.param("pin_capacitance_ss.spice", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: X_T and X_F read 11% apart at ss, from the drain and source "
+                            "sides that extraction gives the output devices; 0.8% at tt")),
 ])
-def test_study_pins_within_two_percent(deck):
+def test_extracted_pins_within_two_percent(deck):
     # gate areas differ between the rails by design, so the pairs are held by capacitance
+    extracted = subprocess.run(["signoff", "extract", "signoff/wddl.toml", "wddl_and2_1"], cwd=ROOT,
+                               capture_output=True, text=True)
+    assert extracted.returncode == 0, extracted.stdout[-500:] + extracted.stderr[-500:]
     done = subprocess.run(["ngspice", "-b", deck], cwd=ROOT / "benches" / "study", capture_output=True, text=True)
     spreads = dict(re.findall(r"(?m)^([abx])_spread_pct = (\S+)$", done.stdout))
     assert set(spreads) == {"a", "b", "x"}, done.stdout[-500:]

@@ -1,5 +1,4 @@
-DECKS := output_load input_charge pin_capacitance pin_capacitance_ss two_flops pre_stand_in \
-	schematic_pin_capacitance schematic_pin_capacitance_ss
+DECKS := output_load input_charge pin_capacitance pin_capacitance_ss two_flops pre_stand_in
 
 .PHONY: all extract $(DECKS)
 

@@ -34,17 +34,13 @@ def main():
     parser = argparse.ArgumentParser(description="write WDDL cell netlists for LVS and simulation")
     parser.add_argument("cells", nargs="+", metavar="CELL", choices=sorted(wddl.CELLS))
     parser.add_argument("outfile", metavar="OUTFILE", type=Path)
-    parser.add_argument("--study", action="store_true", help="write the cells' redesigns under study instead")
     args = parser.parse_args()
-    modules = wddl.STUDIES if args.study else wddl.CELLS
-    if missing := [cell for cell in args.cells if cell not in modules]:
-        parser.error(f"no study of {', '.join(missing)}")
     if len(set(args.cells)) != len(args.cells):
         parser.error("a cell is named twice")
 
     blocks = []
     for cell in args.cells:
-        module = modules[cell]
+        module = wddl.CELLS[cell]
         blocks.append(spicefix.subckt_block(raw_netlist(module), cell, ports_of(module)))
 
     args.outfile.parent.mkdir(parents=True, exist_ok=True)

@@ -2,17 +2,15 @@ import hdl21 as h
 from sky130_hdl21 import MosParams
 from sky130_hdl21.primitives import NMOS_1p8V_STD, PMOS_1p8V_STD
 
-# device sizes in um
-WN = 0.47
-WP = 0.56
+# lengths and widths in um
 L = 0.15
 
 
-def nfet(w=WN):
+def nfet(w):
     return NMOS_1p8V_STD(MosParams(w=w, l=L))
 
 
-def pfet(w=WP):
+def pfet(w):
     return PMOS_1p8V_STD(MosParams(w=w, l=L))
 
 
@@ -25,56 +23,24 @@ class wddl_and2_1:
     nt, sn, nf, sp = h.Signals(4)
 
     # true rail nand2
-    nand_nb = nfet()(d=nt, g=B_T, s=sn, b=VNB)
-    nand_na = nfet()(d=sn, g=A_T, s=VGND, b=VNB)
-    nand_pb = pfet()(d=nt, g=B_T, s=VPWR, b=VPB)
-    nand_pa = pfet()(d=nt, g=A_T, s=VPWR, b=VPB)
-
-    # false rail nor2
-    nor_na = nfet()(d=nf, g=A_F, s=VGND, b=VNB)
-    nor_nb = nfet()(d=nf, g=B_F, s=VGND, b=VNB)
-    nor_pa = pfet()(d=sp, g=A_F, s=VPWR, b=VPB)
-    nor_pb = pfet()(d=nf, g=B_F, s=sp, b=VPB)
-
-    # output inverters
-    inv_nt = nfet()(d=X_T, g=nt, s=VGND, b=VNB)
-    inv_pt = pfet()(d=X_T, g=nt, s=VPWR, b=VPB)
-    inv_nf = nfet()(d=X_F, g=nf, s=VGND, b=VNB)
-    inv_pf = pfet()(d=X_F, g=nf, s=VPWR, b=VPB)
-
-    # keep the layout's gate-tied dummies, because extraction sees them as devices
-    dummy_nx = nfet()(d=X_T, g=VGND, s=X_F, b=VNB)
-    dummy_px = pfet()(d=X_T, g=VPWR, s=X_F, b=VPB)
-    dummy_pnf = pfet()(d=nf, g=VPWR, s=VPWR, b=VPB)
-
-
-@h.module
-class wddl_and2_1_balanced:
-    A_T, A_F, B_T, B_F = h.Inputs(4)
-    X_T, X_F = h.Outputs(2)
-    VGND, VNB, VPB, VPWR = h.Inouts(4)
-
-    nt, sn, nf, sp = h.Signals(4)
-
-    # true rail nand2
-    nand_nb = nfet(0.9)(d=nt, g=B_T, s=sn, b=VNB)
-    nand_na = nfet(0.9)(d=sn, g=A_T, s=VGND, b=VNB)
+    nand_nb = nfet(0.78)(d=nt, g=B_T, s=sn, b=VNB)
+    nand_na = nfet(0.90)(d=sn, g=A_T, s=VGND, b=VNB)
     nand_pb = pfet(0.42)(d=nt, g=B_T, s=VPWR, b=VPB)
     nand_pa = pfet(0.42)(d=nt, g=A_T, s=VPWR, b=VPB)
 
     # false rail nor2
-    nor_na = nfet(0.7)(d=nf, g=A_F, s=VGND, b=VNB)
-    nor_nb = nfet(0.7)(d=nf, g=B_F, s=VGND, b=VNB)
-    nor_pa = pfet(0.84)(d=sp, g=A_F, s=VPWR, b=VPB)
-    nor_pb = pfet(0.84)(d=nf, g=B_F, s=sp, b=VPB)
+    nor_na = nfet(0.70)(d=nf, g=A_F, s=VGND, b=VNB)
+    nor_nb = nfet(0.70)(d=nf, g=B_F, s=VGND, b=VNB)
+    nor_pa = pfet(0.715)(d=sp, g=A_F, s=VPWR, b=VPB)
+    nor_pb = pfet(0.81)(d=nf, g=B_F, s=sp, b=VPB)
 
     # series node set and swing
     # nand_pass recharges sn from nt in every precharge, and nor_reset empties sp
     # whenever A is 0, so that sn swings when A is 1 and sp when A is 0.
     # nor_pass is inverted exactly when nand_nb is not, which keeps the charge
     # that B_T takes independent of A
-    nand_pass = pfet(0.77)(d=nt, g=B_F, s=sn, b=VPB)
-    nor_pass = nfet(0.8)(d=nf, g=B_T, s=sp, b=VNB)
+    nand_pass = pfet(0.70)(d=nt, g=B_F, s=sn, b=VPB)
+    nor_pass = nfet(0.80)(d=nf, g=B_T, s=sp, b=VNB)
     nor_reset = nfet(0.42)(d=sp, g=A_F, s=VGND, b=VNB)
 
     # output inverters
@@ -88,14 +54,12 @@ class wddl_and2_1_balanced:
     dummy_px = pfet(0.85)(d=X_T, g=VPWR, s=X_F, b=VPB)
 
     # pin and node matching
-    # dummy_pa gives A_T the gate area of nor_reset and the wider nor_pa on A_F.
-    # the off nfets add the diffusion that sn and nf lack against nt and sp
-    dummy_pa = pfet(0.75)(d=VPWR, g=A_T, s=VPWR, b=VPB)
-    load_sn = nfet(0.53)(d=sn, g=VGND, s=sn, b=VNB)
-    load_nf = nfet(0.5)(d=nf, g=VGND, s=VGND, b=VNB)
+    # dummy_pa gives A_T a pfet gate against nor_reset's nfet gate on A_F, and the
+    # off nfet load_nf adds the diffusion that nf lacks against nt. A device with
+    # both sides on one node is avoided, since Magic counts that node's diffusion
+    # twice and the extracted sn came out 5 fJ heavy.
+    dummy_pa = pfet(0.86)(d=VPWR, g=A_T, s=VPWR, b=VPB)
+    load_nf = nfet(0.50)(d=nf, g=VGND, s=VGND, b=VNB)
 
 
 CELLS = {"wddl_and2_1": wddl_and2_1}
-
-# the balanced redesign, not drawn yet, netlisted under the cell name it replaces
-STUDIES = {"wddl_and2_1": wddl_and2_1_balanced}
