@@ -50,12 +50,12 @@ Pins are li1 bars on li1 tracks. The false pin of each pair stands one track rig
      - x 1.20, y 2.320 to 3.075
    * - X_T
      - output
-     - li1 bar on track 16
-     - x 7.92, y 0.620 to 2.600
-   * - X_F
-     - output
      - li1 bar on track 17
      - x 8.40, y 0.620 to 2.600
+   * - X_F
+     - output
+     - li1 bar on track 18
+     - x 8.88, y 0.620 to 2.600
    * - VGND
      - inout
      - met1 rail
@@ -113,22 +113,24 @@ inv_nt      nfet   0.72   X_T, nt, VGND     true output
 inv_pt      pfet   0.85   X_T, nt, VPWR     true output
 inv_nf      nfet   0.72   X_F, nf, VGND     false output
 inv_pf      pfet   0.85   X_F, nf, VPWR     false output
+inv_pt2     pfet   0.66   X_T, nt, VPWR     true output, second finger
+inv_pf2     pfet   0.66   X_F, nf, VPWR     false output, second finger
 dummy_nx    nfet   0.72   X_T, VGND, X_F    between the output drains
 dummy_px    pfet   0.85   X_T, VPWR, X_F    between the output drains
 dummy_pa    pfet   0.86   VPWR, A_T, VPWR   A_T's gate against A_F's
 load_nf     nfet   0.50   nf, VGND, VGND    diffusion on nf against nt
 ==========  =====  =====  ================  ===============================
 
-L is 0.15 throughout. The widths of nand_nb, nor_pa, nor_pb, nand_pass and dummy_pa were set on the extracted cell, whose diffusion and wiring differ from the schematic's estimates, so the schematic alone reads NED 7.0% and its pins up to 10% apart. The output stage is 0.72 and 0.85 um, against the kit's 0.74 and 1.12. With the tied dummies between the output drains, the VGND tie below the n strip keeps the n diffusion above y 0.595, and the VPWR tie above the p strip keeps the p diffusion below about y 2.69.
+L is 0.15 throughout. The widths of nand_nb, nor_pa, nor_pb, nand_pass and dummy_pa were set on the extracted cell, whose diffusion and wiring differ from the schematic's estimates, so the schematic alone reads NED 6.4% and 7.0% at tt and ss and its pins up to 10% apart. The output stage is 0.72 and 0.85 um, against the kit's 0.74 and 1.12. With the tied dummies between the output drains, the VGND tie below the n strip keeps the n diffusion above y 0.595, and the VPWR tie above the p strip keeps the p diffusion below about y 2.69. A second pfet finger of 0.66 um on each output stands outside the stage, so that each output pfet totals 1.51 um.
 
 An off nfet with both sides on sn was dropped from the design. Magic gives such a device the whole diffusion of its node on each side, so the extracted sn came out about 5 fJ a cycle heavier than its layout, and NED read 11.4% with it.
 
 Layout
 ~~~~~~
 
-The cell is 20 sites wide, 9.60 by 3.33 um. Pair B stands at the left edge with its poly contacts above the p strip, then the NAND stack with nand_pass and dummy_pa, pair A in the band between the strips with the NOR devices to its right, and the output stage at the right end. The n devices lie in several strips, each step of width at a shared contact. nt reaches its inverter over met1 on the track at 0.925, and nf over met1 on the tracks at 0.555 and 2.035, with its gate contact on the outer track. B_T reaches nor_pass over met1 on the track at 2.035 and B_F reaches nor_nb and nor_pb on the track at 2.775. A_F reaches nor_reset and nor_pa by a poly loop above the p strip, and a poly staple above dummy_pa gives A_T as much wire. load_nf's gate is tied to VGND below the strip.
+The cell is 22 sites wide, 10.56 by 3.33 um. Pair B stands at the left edge with its poly contacts above the p strip, then the NAND stack with nand_pass and dummy_pa, pair A in the band between the strips with the NOR devices to its right, and the output stage at the right end between the two second output fingers. Each finger's drain reaches its pin by li1 across the band. The n devices lie in several strips, each step of width at a shared contact. nt reaches its inverter over met1 on the track at 0.925, and nf over met1 on the tracks at 0.555 and 2.035, with its gate contact on the outer track. B_T reaches nor_pass over met1 on the track at 2.035 and B_F reaches nor_nb and nor_pb on the track at 2.775. A_F reaches nor_reset and nor_pa by a poly loop above the p strip, and a poly staple above dummy_pa gives A_T as much wire. load_nf's gate is tied to VGND below the strip.
 
-The routing trial, ``make route`` (``benches/route/report.txt``), places sixteen cells with the platform's taps and power grid and routes them with no violation and every pin reached. It runs 185 um of met1 over the cells, against 192 um for the first cell.
+The routing trial, ``make route`` (``benches/route/report.txt``), places sixteen cells with the platform's taps and power grid and routes them with no violation and every pin reached. It runs 200 um of met1 over the cells, against 192 um for the first cell.
 
 Sign-off
 ~~~~~~~~
@@ -145,13 +147,13 @@ corner   NED    NSD    energy      rise X_T       rise X_F       skew rise,
                        (fJ)        pin, 10 fF     pin, 10 fF     fall
                                    (ps)           (ps)
 =======  =====  =====  ==========  =============  =============  ============
-tt       3.64%  1.47%  73.4        108.8, 153.0   88.9, 135.1    20%, 70%
-ss       3.39%  1.41%  58.8        162.9, 221.7   130.9, 191.9   22%, 66%
+tt       2.84%  1.15%  79.4        100.2, 126.3   81.5, 108.2    21%, 69%
+ss       2.86%  1.12%  63.6        152.5, 188.5   122.0, 158.1   22%, 65%
 =======  =====  =====  ==========  =============  =============  ============
 
-NED and NSD meet the specification's 5% and 1.5% at both corners, with NSD close to its limit at tt, and miss the targets of 1% and 0.3%. The worse figure is the one without the input term. The cycles with A and B at 0 draw about 1.5 fJ less than the others.
+NED and NSD meet the specification's 5% and 1.5% at both corners and miss the targets of 1% and 0.3%. The worse figure is the one without the input term. The cycles with A and B at 0 draw about 1.4 fJ less from the cell's supplies than the others.
 
-The rising delays are 1.22 to 1.27 times those of sky130_fd_sc_hs__and2_1 and or2_1 on the same bench, against the 1.2 that the design allows, and stand in ``signoff/pending`` as ``plan:figure:wddl_and2_1_drive``. The first cell read 1.34 and 1.26 at tt and the bench load. The schematic of the present cell is within 1.2 times, and the extraction adds the long met1 routes of nt and nf and the wiring of pair B. Wider first-stage nfets (nand_nb 0.90, NOR nfets 0.80) gained 1 to 5 ps and brought NSD to 1.49% at tt, so they were not kept.
+The rising delays are 1.01 to 1.15 times those of sky130_fd_sc_hs__and2_1 and or2_1 on the same bench, within the 1.2 that the design allows at both loads and corners. The first cell read 1.34 and 1.26 at tt and the bench load. The same layout without the second output fingers, 20 sites wide, read 1.22 to 1.27, because the extracted met1 of nt, nf and pair B slows the first stage and the tied dummies hold the output stage to 0.85 um. Wider first-stage nfets (nand_nb 0.90, NOR nfets 0.80) gained only 1 to 5 ps there and raised NSD to 1.49% at tt.
 
 The skew rows are not met. The true rail evaluates through two nfets in series and the false rail through one, and the true rail precharges through one of two parallel pfets while the false rail precharges through two in series, with sp to recharge from 0 where A was 0. The delay of the series stack also depends on which input arrives last. The kit's own pair reads 22% and 83% on the same bench.
 
@@ -192,15 +194,15 @@ Pin capacitance
 ====  ========  ==========  ==========  ==========
 pair  corner    true (aF)   false (aF)  difference
 ====  ========  ==========  ==========  ==========
-A     tt        2340        2344        0.2%
-B     tt        3296        3281        0.5%
-X     tt        2203        2186        0.8%
-A     ss        2308        2329        0.9%
-B     ss        3267        3253        0.4%
-X     ss        2614        2315        11.4%
+A     tt        2340        2345        0.2%
+B     tt        3303        3282        0.7%
+X     tt        2902        2904        0.1%
+A     ss        2309        2330        0.9%
+B     ss        3273        3255        0.6%
+X     ss        3339        3155        5.5%
 ====  ========  ==========  ==========  ==========
 
-The X pair misses the 2% rule at ss, where the first cell read 6.7%. The difference follows the drain and source sides of the output devices, which the kit's models do not treat alike at ss and zero bias. Extraction makes X_T the drain of both inverters and X_F the drain of both dummies, and exchanging drain and source of the output dummies on a schematic moves 200 aF from one pin to the other at ss. The output stage of the next layout needs devices whose sides come out alike in the extracted netlist, and the miss stands in ``signoff/pending`` as ``plan:cell:wddl_and2_1_output_pins``.
+The X pair misses the 2% rule at ss, where the first cell read 6.7% and the cell without its second fingers 11.4%. The difference follows the drain and source sides of the output devices, which the kit's models do not treat alike at ss and zero bias. Extraction takes the right-hand side of each device as its drain, so the stage is not alike in drain and source on its two outputs, and exchanging drain and source of the output dummies on a schematic moves 200 aF from one pin to the other at ss. The output stage of the next layout needs devices whose sides come out alike in the extracted netlist, and the miss stands in ``signoff/pending`` as ``plan:cell:wddl_and2_1_output_pins``.
 
 Beside the kit's cells
 ----------------------
@@ -211,17 +213,17 @@ The bench runs the kit's sky130_fd_sc_hs__and2_1 with or2_1 as a WDDL pair, with
 cell                            corner  NED     NSD     energy     rise at pin     rise at 10 fF   area (um2)
                                                         (fJ)       (ps)            (ps)
 ==============================  ======  ======  ======  =========  ==============  ==============  ===========
-wddl_and2_1                     tt      3.6%    1.5%    73.4       108.8 / 88.9    153.0 / 135.1   31.968
-wddl_and2_1                     ss      3.4%    1.4%    58.8       162.9 / 130.9   221.7 / 191.9   31.968
-and2_1 with or2_1               tt      8.7%    2.6%    50.3       87.4 / 70.8     122.1 / 106.8   15.984
+wddl_and2_1                     tt      2.8%    1.2%    79.4       100.2 / 81.5    126.3 / 108.2   35.165
+wddl_and2_1                     ss      2.9%    1.1%    63.6       152.5 / 122.0   188.5 / 158.1   35.165
+and2_1 with or2_1               tt      8.7%    2.6%    50.3       87.5 / 70.8     122.1 / 106.8   15.984
 and2_1 with or2_1               ss      9.1%    2.5%    40.1       133.9 / 105.7   179.7 / 152.6   15.984
-and2_1 with or2_1, swapped      tt      12.9%   4.6%    50.3       87.4 / 70.8     122.1 / 106.8   15.984
+and2_1 with or2_1, swapped      tt      12.9%   4.6%    50.3       87.5 / 70.8     122.1 / 106.8   15.984
 and2_1 with or2_1, swapped      ss      13.7%   4.9%    40.1       133.9 / 105.7   179.7 / 152.6   15.984
 and2_1 single-ended             tt      119%    124%    10.6       84.1            118.8           7.992
 and2_1 single-ended             ss      118%    123%    8.5        128.4           174.2           7.992
 ==============================  ======  ======  ======  =========  ==============  ==============  ===========
 
-The kit's pair reads NED 8.7% and, with or2_1's inputs swapped, 12.9%, since the stack order decides which series node swings. In single-ended operation and2_1 draws almost nothing when its inputs repeat and gives some charge back in a few cycles, so its NED lies above 100%. wddl_and2_1 draws 73 fJ a cycle against the pair's 50 fJ, and takes twice the pair's area.
+The kit's pair reads NED 8.7% and, with or2_1's inputs swapped, 12.9%, since the stack order decides which series node swings. In single-ended operation and2_1 draws almost nothing when its inputs repeat and gives some charge back in a few cycles, so its NED lies above 100%. wddl_and2_1 draws 79 fJ a cycle against the pair's 50 fJ, and takes 2.2 times the pair's area.
 
 Area
 ----
@@ -229,8 +231,8 @@ Area
 ==========================================  =====  ==========
 cell                                        sites  area (um2)
 ==========================================  =====  ==========
-wddl_and2_1                                 20     31.968
+wddl_and2_1                                 22     35.165
 sky130_fd_sc_hs__and2_1 plus or2_1          10     15.984
 ==========================================  =====  ==========
 
-The area of wddl_and2_1 is the figure ``wddl_and2_1.area_um2`` of ``signoff run signoff/wddl.toml``. The kit's figure is the sum of the two cells' SIZE in the platform's merged LEF. The stretch row ``wddl_and2_1_area_target`` is missed by 10 sites and stands in ``signoff/pending``. ``signoff run`` judges that row on the bounding box of the GDS, which takes in the nwell overhang and the rails below and above the cell box, so it reads higher than the kit's cell boxes that the row compares with.
+The area of wddl_and2_1 is the figure ``wddl_and2_1.area_um2`` of ``signoff run signoff/wddl.toml``. The kit's figure is the sum of the two cells' SIZE in the platform's merged LEF. The stretch row ``wddl_and2_1_area_target`` is missed by 12 sites and stands in ``signoff/pending``. ``signoff run`` judges that row on the bounding box of the GDS, which takes in the nwell overhang and the rails below and above the cell box, so it reads higher than the kit's cell boxes that the row compares with.

@@ -278,9 +278,8 @@ numbers in this document follow the current Order of work.
      - breaks a requirement
      - rising delay within 1.2 times the matching kit cell at the bench load
        and at 10 fF
-     - ``make compare`` (``benches/compare.txt``) and the tables of Cells.
-       The redrawn cell is 1.22 to 1.27 times the kit's cells, its schematic
-       within 1.2 (``plan:figure:wddl_and2_1_drive``)
+     - ``make compare`` (``benches/compare.txt``) and the tables of Cells,
+       where the redrawn cell is 1.01 to 1.15 times the kit's cells
    * - R30
      - wddl_pre_1 cannot meet its rows if the charge of its static A pair
        counts

@@ -266,7 +266,7 @@ From ``cells/stick/wddl_and2_1.stick``:
 
 .. code-block:: text
 
-   cell wddl_and2_1 20
+   cell wddl_and2_1 22
 
    diff n 0.24 1.14 14 : sn A_T VGND
    diff n 0.44 1.02 16 : VGND - VGND
@@ -279,18 +279,18 @@ From ``cells/stick/wddl_and2_1.stick``:
    pin A_T input 8 3 4
    pin A_F input 9 3 4
 
-   diff n 0.595 1.315 30 : VGND nt X_T VGND X_F nf VGND
-   diff p 1.84 2.69 30 : VPWR nt X_T VPWR X_F nf VPWR
-   li X_T 32,0.79 32,2.12
-   li X_F 34,0.79 34,2.12
-   pin X_T output 16 2 4
-   pin X_F output 17 2 4
+   diff n 0.595 1.315 32 : VGND nt X_T VGND X_F nf VGND
+   diff p 1.84 2.69 32 : VPWR nt X_T VPWR X_F nf VPWR
+   li X_T 34,0.79 34,2.12
+   li X_F 36,0.79 36,2.12
+   pin X_T output 17 2 4
+   pin X_F output 18 2 4
 
-   pcon VGND 33,0.32 wide
-   poly VGND 33,0.32 33,0.60
-   li VGND 33,0.32 33,0
+   pcon VGND 35,0.32 wide
+   poly VGND 35,0.32 35,0.60
+   li VGND 35,0.32 35,0
 
-The cell is 20 sites wide. The three n strips shown join at the VGND nodes of
+The cell is 22 sites wide. The three n strips shown join at the VGND nodes of
 columns 16 and 18 into one diffusion that narrows around the ``-`` column, which
 carries no gate and joins the two VGND nodes through the diffusion. nand_na at
 column 15 and nor_na at column 19 stand on either side.
@@ -300,8 +300,8 @@ tracks. A_T's contact reaches the A_T gates at columns 11, 13 and 15 by a poly
 route at y 1.42, and A_F's reaches column 19 by a short stub. Both pins span
 met1 tracks 3 and 4, and A_F is A_T moved one track right.
 
-The output drains X_T and X_F stand on adjacent tracks 16 and 17 and share one
-diffusion with the dummy gate at column 33 between them. The li routes along
+The output drains X_T and X_F stand on adjacent tracks 17 and 18 and share one
+diffusion with the dummy gate at column 35 between them. The li routes along
 those tracks join each output's n and p drains, and each pin bar grows over its
 route and contact pads. The dummy is tied to VGND in the n strip by a wide
 contact below the ends of the output bars, and to VPWR in the p strip by one

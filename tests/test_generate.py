@@ -28,7 +28,7 @@ PAIRS = [("A_T", "A_F"), ("B_T", "B_F"), ("X_T", "X_F")]
 
 # the dummies tie their gates off with contacts on their site edges, not on li1 tracks:
 # dummy_nx (VGND) and dummy_px (VPWR) at column 17, dummy_pnf (VPWR) at column 13
-TIES = {("VGND", 33), ("VPWR", 33)}
+TIES = {("VGND", 35), ("VPWR", 35)}
 
 # input contacts fed over met1 at the gate column they serve
 REMOTE = {("B_T", 21), ("B_F", 25)}
@@ -421,7 +421,7 @@ def test_labels_on_grid(layout):
 
 def test_lef_size_is_the_cell_box(layout, lef):
     assert f"SIZE {layout.width / 1000:.3f} BY {HEIGHT / 1000:.3f} ;" in lef
-    assert (layout.width, layout.height) == (20 * SITE_WIDTH, HEIGHT)
+    assert (layout.width, layout.height) == (22 * SITE_WIDTH, HEIGHT)
 
 
 # joined strips
