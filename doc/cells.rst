@@ -202,7 +202,7 @@ B     ss        3273        3255        0.6%
 X     ss        3339        3155        5.5%
 ====  ========  ==========  ==========  ==========
 
-The X pair misses the 2% rule at ss, where the first cell read 6.7% and the cell without its second fingers 11.4%. The difference follows the drain and source sides of the output devices, which the kit's models do not treat alike at ss and zero bias. Extraction takes the right-hand side of each device as its drain, so the stage is not alike in drain and source on its two outputs, and exchanging drain and source of the output dummies on a schematic moves 200 aF from one pin to the other at ss. The output stage of the next layout needs devices whose sides come out alike in the extracted netlist, and the miss stands in ``signoff/pending`` as ``plan:cell:wddl_and2_1_output_pins``.
+The X pair misses the 2% rule at ss, where the first cell read 6.7% and the cell without its second fingers 11.4%. The difference follows the drain and source sides of the output devices, which the kit's models do not treat alike at 100 C and zero bias. The same deck reads 0.6% with the ss models at 25 C and 1.6% with the tt models at 100 C. Extraction takes the right-hand side of each device as its drain, so the stage is not alike in drain and source on its two outputs, and exchanging drain and source of the output dummies on a schematic moves 200 aF from one pin to the other at ss. The output stage of the next layout needs devices whose sides come out alike in the extracted netlist, and the miss stands in ``signoff/pending`` as ``plan:cell:wddl_and2_1_output_pins``.
 
 Beside the kit's cells
 ----------------------
