@@ -110,27 +110,28 @@ nand_pass   pfet   0.70   nt, B_F, sn       recharges sn in precharge
 nor_pass    nfet   0.80   nf, B_T, sp       B_T's charge independent of A
 nor_reset   nfet   0.42   sp, A_F, VGND     empties sp when A is 0
 inv_nt      nfet   0.72   X_T, nt, VGND     true output
-inv_pt      pfet   0.85   X_T, nt, VPWR     true output
+inv_pt      pfet   0.755  X_T, nt, VPWR     true output
+inv_pt2     pfet   0.755  X_T, nt, VPWR     true output, second finger
 inv_nf      nfet   0.72   X_F, nf, VGND     false output
-inv_pf      pfet   0.85   X_F, nf, VPWR     false output
-inv_pt2     pfet   0.66   X_T, nt, VPWR     true output, second finger
-inv_pf2     pfet   0.66   X_F, nf, VPWR     false output, second finger
+inv_pf      pfet   0.755  X_F, nf, VPWR     false output
+inv_pf2     pfet   0.755  X_F, nf, VPWR     false output, second finger
 dummy_nx    nfet   0.72   X_T, VGND, X_F    between the output drains
-dummy_px    pfet   0.85   X_T, VPWR, X_F    between the output drains
 dummy_pa    pfet   0.86   VPWR, A_T, VPWR   A_T's gate against A_F's
 load_nf     nfet   0.50   nf, VGND, VGND    diffusion on nf against nt
 ==========  =====  =====  ================  ===============================
 
-L is 0.15 throughout. The widths of nand_nb, nor_pa, nor_pb, nand_pass and dummy_pa were set on the extracted cell, whose diffusion and wiring differ from the schematic's estimates, so the schematic alone reads NED 6.4% and 7.0% at tt and ss and its pins up to 10% apart. The output stage is 0.72 and 0.85 um, against the kit's 0.74 and 1.12. With the tied dummies between the output drains, the VGND tie below the n strip keeps the n diffusion above y 0.595, and the VPWR tie above the p strip keeps the p diffusion below about y 2.69. A second pfet finger of 0.66 um on each output stands outside the stage, so that each output pfet totals 1.51 um.
+L is 0.15 throughout. The widths of nand_nb, nor_pa, nor_pb, nand_pass and dummy_pa were set on the extracted cell, whose diffusion and wiring differ from the schematic's estimates, so the schematic alone reads NED 6.6% and 7.4% at tt and ss and its pins up to 10% apart. The output nfets are 0.72 um, against the kit's 0.74, since the VGND tie of dummy_nx below the n strip keeps the n diffusion above y 0.595. Each output pfet is two fingers of 0.755 um, 1.51 um in all against the kit's 1.12.
+
+The two output pfet fingers of a rail stand on either side of its drain, so that extraction makes that output the drain of one finger and the source of the other, alike on both rails. The kit's models give a device's drain and source sides unequal capacitance at zero bias, and the extracted netlist names the right-hand side of each device its drain. The previous output stage mirrored the two rails about one shared p diffusion with a tied pfet dummy between the drains, and its X pair read 5.5% apart at ss.
 
 An off nfet with both sides on sn was dropped from the design. Magic gives such a device the whole diffusion of its node on each side, so the extracted sn came out about 5 fJ a cycle heavier than its layout, and NED read 11.4% with it.
 
 Layout
 ~~~~~~
 
-The cell is 22 sites wide, 10.56 by 3.33 um. Pair B stands at the left edge with its poly contacts above the p strip, then the NAND stack with nand_pass and dummy_pa, pair A in the band between the strips with the NOR devices to its right, and the output stage at the right end between the two second output fingers. Each finger's drain reaches its pin by li1 across the band. The n devices lie in several strips, each step of width at a shared contact. nt reaches its inverter over met1 on the track at 0.925, and nf over met1 on the tracks at 0.555 and 2.035, with its gate contact on the outer track. B_T reaches nor_pass over met1 on the track at 2.035 and B_F reaches nor_nb and nor_pb on the track at 2.775. A_F reaches nor_reset and nor_pa by a poly loop above the p strip, and a poly staple above dummy_pa gives A_T as much wire. load_nf's gate is tied to VGND below the strip.
+The cell is 22 sites wide, 10.56 by 3.33 um. Pair B stands at the left edge with its poly contacts above the p strip, then the NAND stack with nand_pass and dummy_pa, pair A in the band between the strips with the NOR devices to its right, and the output stage at the right end. Each rail's p drain lies two tracks from its pin and reaches it by li1 in the band. The n devices lie in several strips, each step of width at a shared contact. nt reaches its inverter over met1 on the track at 0.925, and nf over met1 on the tracks at 0.555 and 2.035, with its gate contact on the outer track. B_T reaches nor_pass over met1 on the track at 2.035 and B_F reaches nor_nb and nor_pb on the track at 2.775. A_F reaches nor_reset and nor_pa by a poly loop above the p strip, and a poly staple above dummy_pa gives A_T as much wire. load_nf's gate is tied to VGND below the strip.
 
-The routing trial, ``make route`` (``benches/route/report.txt``), places sixteen cells with the platform's taps and power grid and routes them with no violation and every pin reached. It runs 200 um of met1 over the cells, against 192 um for the first cell.
+The routing trial, ``make route`` (``benches/route/report.txt``), places sixteen cells with the platform's taps and power grid and routes them with no violation and every pin reached. It runs 196 um of met1 over the cells, against 192 um for the first cell.
 
 Sign-off
 ~~~~~~~~
@@ -147,15 +148,30 @@ corner   NED    NSD    energy      rise X_T       rise X_F       skew rise,
                        (fJ)        pin, 10 fF     pin, 10 fF     fall
                                    (ps)           (ps)
 =======  =====  =====  ==========  =============  =============  ============
-tt       2.84%  1.15%  79.4        100.2, 126.3   81.5, 108.2    21%, 69%
-ss       2.86%  1.12%  63.6        152.5, 188.5   122.0, 158.1   22%, 65%
+tt       3.01%  1.23%  77.0        97.3, 123.6    78.7, 105.4    21%, 70%
+ss       3.03%  1.20%  61.6        148.3, 184.7   117.9, 154.3   23%, 67%
 =======  =====  =====  ==========  =============  =============  ============
 
-NED and NSD meet the specification's 5% and 1.5% at both corners and miss the targets of 1% and 0.3%. The worse figure is the one without the input term. The cycles with A and B at 0 draw about 1.4 fJ less from the cell's supplies than the others.
+NED and NSD meet the specification's 5% and 1.5% at both corners and miss the targets of 1% and 0.3%. The worse figure is the one without the input term. The cycles with A and B at 0 draw about 1.5 fJ less from the cell's supplies than the others.
 
-The rising delays are 1.01 to 1.15 times those of sky130_fd_sc_hs__and2_1 and or2_1 on the same bench, within the 1.2 that the design allows at both loads and corners. The first cell read 1.34 and 1.26 at tt and the bench load. The same layout without the second output fingers, 20 sites wide, read 1.22 to 1.27, because the extracted met1 of nt, nf and pair B slows the first stage and the tied dummies hold the output stage to 0.85 um. Wider first-stage nfets (nand_nb 0.90, NOR nfets 0.80) gained only 1 to 5 ps there and raised NSD to 1.49% at tt.
+The rising delays are 0.99 to 1.12 times those of sky130_fd_sc_hs__and2_1 and or2_1 on the same bench, within the 1.2 that the design allows at both loads and corners. The first cell read 1.34 and 1.26 at tt and the bench load. A layout with one 0.85 um pfet a rail, 20 sites wide, read 1.22 to 1.27, because the extracted met1 of nt, nf and pair B slows the first stage and the tied dummies of that stage held its pfets to 0.85 um. Wider first-stage nfets (nand_nb 0.90, NOR nfets 0.80) gained only 1 to 5 ps there and raised NSD to 1.49% at tt.
 
-The skew rows are not met. The true rail evaluates through two nfets in series and the false rail through one, and the true rail precharges through one of two parallel pfets while the false rail precharges through two in series, with sp to recharge from 0 where A was 0. The delay of the series stack also depends on which input arrives last. The kit's own pair reads 22% and 83% on the same bench.
+The skew rows are not met. The true rail evaluates through two nfets in series and the false rail through one, and the true rail precharges through one of two parallel pfets while the false rail precharges through two in series, with sp to recharge from 0 where A was 0. The kit's own pair reads 22% and 83% on the same bench.
+
+The delays of each arrival pattern at tt and the bench load come from the same run as the table above (``results.json`` of its run folder).
+
+=========  ========  ========  ========  ========
+pattern    rise X_T  rise X_F  fall X_T  fall X_F
+           (ps)      (ps)      (ps)      (ps)
+=========  ========  ========  ========  ========
+together   97.3      78.6      106.2     221.3
+A last     91.2      78.0      163.5     207.1
+B last     68.0      77.6      192.8     178.1
+=========  ========  ========  ========  ========
+
+X_F hardly moves with the pattern, since each false input acts through one device of its own. X_T's rise spans a ratio of 1.43 and its fall 1.82, because the series stack's delay depends on which input arrives last. With B last, nt is already part discharged when B_T rises, since nand_pass is on while B_F is low and A_T has pulled sn down. For the skew to stay within 10% in every pattern, X_T's three delays would have to lie within a ratio of 1.22 (1.105 squared) of each other, so no sizing of these stacks meets the rows. A true rail whose delay does not depend on the order of arrival is needed.
+
+While B arrives late with A at 1, nand_pb, nand_pass and nand_na also form a path from VPWR to VGND, and nt rests at 1.31 V at tt until B_T rises. The bench's energy cycles move all inputs together and do not see this current.
 
 Attempts
 ~~~~~~~~
@@ -195,14 +211,14 @@ Pin capacitance
 pair  corner    true (aF)   false (aF)  difference
 ====  ========  ==========  ==========  ==========
 A     tt        2340        2345        0.2%
-B     tt        3303        3282        0.7%
-X     tt        2902        2904        0.1%
+B     tt        3303        3284        0.6%
+X     tt        2169        2144        1.2%
 A     ss        2309        2330        0.9%
-B     ss        3273        3255        0.6%
-X     ss        3339        3155        5.5%
+B     ss        3273        3257        0.5%
+X     ss        2409        2414        0.2%
 ====  ========  ==========  ==========  ==========
 
-The X pair misses the 2% rule at ss, where the first cell read 6.7% and the cell without its second fingers 11.4%. The difference follows the drain and source sides of the output devices, which the kit's models do not treat alike at 100 C and zero bias. The same deck reads 0.6% with the ss models at 25 C and 1.6% with the tt models at 100 C. Extraction takes the right-hand side of each device as its drain, so the stage is not alike in drain and source on its two outputs, and exchanging drain and source of the output dummies on a schematic moves 200 aF from one pin to the other at ss. The output stage of the next layout needs devices whose sides come out alike in the extracted netlist, and the miss stands in ``signoff/pending`` as ``plan:cell:wddl_and2_1_output_pins``.
+Every pair is within the 2% rule at both corners. The output stage with both rails mirrored about a tied pfet dummy read the X pair 0.1% apart at tt and 5.5% at ss, and 0.6% with the ss models at 25 C. ``benches/study/drain_source.spice`` shows why. At ss and 100 C, with every node at 0 V, a 0.72 um nfet reads 611 aF on its drain and 568 aF on its source, and a 0.755 um pfet 368 aF and 513 aF. In the mirrored stage X_T was the drain of more output pfet width than X_F, because extraction names the right-hand side of each device its drain. With each p drain between its own two fingers, both outputs are the drain of one finger and the source of the other. The X pins now carry 730 aF less at tt than before, since each rail has one p drain in place of two.
 
 Beside the kit's cells
 ----------------------
@@ -213,8 +229,8 @@ The bench runs the kit's sky130_fd_sc_hs__and2_1 with or2_1 as a WDDL pair, with
 cell                            corner  NED     NSD     energy     rise at pin     rise at 10 fF   area (um2)
                                                         (fJ)       (ps)            (ps)
 ==============================  ======  ======  ======  =========  ==============  ==============  ===========
-wddl_and2_1                     tt      2.8%    1.2%    79.4       100.2 / 81.5    126.3 / 108.2   35.165
-wddl_and2_1                     ss      2.9%    1.1%    63.6       152.5 / 122.0   188.5 / 158.1   35.165
+wddl_and2_1                     tt      3.0%    1.2%    77.0       97.3 / 78.7     123.6 / 105.4   35.165
+wddl_and2_1                     ss      3.0%    1.2%    61.6       148.3 / 117.9   184.7 / 154.3   35.165
 and2_1 with or2_1               tt      8.7%    2.6%    50.3       87.5 / 70.8     122.1 / 106.8   15.984
 and2_1 with or2_1               ss      9.1%    2.5%    40.1       133.9 / 105.7   179.7 / 152.6   15.984
 and2_1 with or2_1, swapped      tt      12.9%   4.6%    50.3       87.5 / 70.8     122.1 / 106.8   15.984
@@ -223,7 +239,7 @@ and2_1 single-ended             tt      119%    124%    10.6       84.1         
 and2_1 single-ended             ss      118%    123%    8.5        128.4           174.2           7.992
 ==============================  ======  ======  ======  =========  ==============  ==============  ===========
 
-The kit's pair reads NED 8.7% and, with or2_1's inputs swapped, 12.9%, since the stack order decides which series node swings. In single-ended operation and2_1 draws almost nothing when its inputs repeat and gives some charge back in a few cycles, so its NED lies above 100%. wddl_and2_1 draws 79 fJ a cycle against the pair's 50 fJ, and takes 2.2 times the pair's area.
+The kit's pair reads NED 8.7% and, with or2_1's inputs swapped, 12.9%, since the stack order decides which series node swings. In single-ended operation and2_1 draws almost nothing when its inputs repeat and gives some charge back in a few cycles, so its NED lies above 100%. wddl_and2_1 draws 77 fJ a cycle against the pair's 50 fJ, and takes 2.2 times the pair's area.
 
 Area
 ----

@@ -279,7 +279,7 @@ numbers in this document follow the current Order of work.
      - rising delay within 1.2 times the matching kit cell at the bench load
        and at 10 fF
      - ``make compare`` (``benches/compare.txt``) and the tables of Cells,
-       where the redrawn cell is 1.01 to 1.15 times the kit's cells
+       where the redrawn cell is 0.99 to 1.12 times the kit's cells
    * - R30
      - wddl_pre_1 cannot meet its rows if the charge of its static A pair
        counts
@@ -317,9 +317,8 @@ numbers in this document follow the current Order of work.
      - the pin-capacitance study at tt and ss in steps 2 and 3
      - ``benches/study/pin_capacitance.spice`` and ``pin_capacitance_ss.spice``
        on the extracted cell, run by ``tests/test_schematic.py``, with the
-       table in Cells. The X pair misses at ss
-       (``plan:cell:wddl_and2_1_output_pins``). The AO cells follow in plan
-       step 3
+       table in Cells. Every pair of wddl_and2_1 is within 2% at both
+       corners. The AO cells follow in plan step 3
    * - R35
      - a locked row cannot carry the attempts of ``out_of_reach``
      - breaks a requirement

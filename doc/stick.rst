@@ -280,9 +280,13 @@ From ``cells/stick/wddl_and2_1.stick``:
    pin A_F input 9 3 4
 
    diff n 0.595 1.315 32 : VGND nt X_T VGND X_F nf VGND
-   diff p 1.84 2.69 32 : VPWR nt X_T VPWR X_F nf VPWR
-   li X_T 34,0.79 34,2.12
-   li X_F 36,0.79 36,2.12
+   diff p 1.84 2.595 30 : VPWR nt X_T nt VPWR - VPWR nf X_F nf VPWR
+   contact p 34 2.06 2.53
+   contact p 36 2.06 2.53
+   li X_T 34,0.79 34,1.55
+   li X_F 36,0.79 36,1.55
+   li X_T 32,2.10 32,1.55 34,1.55
+   li X_F 38,2.10 38,1.55 36,1.55
    pin X_T output 17 2 4
    pin X_F output 18 2 4
 
@@ -300,9 +304,10 @@ tracks. A_T's contact reaches the A_T gates at columns 11, 13 and 15 by a poly
 route at y 1.42, and A_F's reaches column 19 by a short stub. Both pins span
 met1 tracks 3 and 4, and A_F is A_T moved one track right.
 
-The output drains X_T and X_F stand on adjacent tracks 17 and 18 and share one
-diffusion with the dummy gate at column 35 between them. The li routes along
-those tracks join each output's n and p drains, and each pin bar grows over its
-route and contact pads. The dummy is tied to VGND in the n strip by a wide
-contact below the ends of the output bars, and to VPWR in the p strip by one
-above them, so its poly is split at the band.
+The n drains of X_T and X_F stand on adjacent tracks 17 and 18 and share one
+diffusion with the dummy gate at column 35 between them. The dummy is tied to
+VGND by a wide contact below the ends of the output bars. Each output has two
+pfet fingers with its drain between them, at column 32 for X_T and 38 for X_F,
+and an li route from there joins the pin bar in the band. The p strip carries
+no gate at column 35, and its VPWR contacts at columns 34 and 36 are held above
+the bars by their contact ranges.

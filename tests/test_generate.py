@@ -26,9 +26,8 @@ GRID = 5
 EDGE = 135
 PAIRS = [("A_T", "A_F"), ("B_T", "B_F"), ("X_T", "X_F")]
 
-# the dummies tie their gates off with contacts on their site edges, not on li1 tracks:
-# dummy_nx (VGND) and dummy_px (VPWR) at column 17, dummy_pnf (VPWR) at column 13
-TIES = {("VGND", 35), ("VPWR", 35)}
+# dummy_nx ties its gate to VGND with a contact on its site edge, not on an li1 track
+TIES = {("VGND", 35)}
 
 # input contacts fed over met1 at the gate column they serve
 REMOTE = {("B_T", 21), ("B_F", 25)}

@@ -190,12 +190,7 @@ def test_writer_matches_committed_netlist(tmp_path):
 
 
 @pytest.mark.models
-@pytest.mark.parametrize("deck", [
-    "pin_capacitance.spice",
-    pytest.param("pin_capacitance_ss.spice", marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: X_T and X_F read 5.5% apart at ss, from the drain and source "
-                            "sides that extraction gives the output devices; 0.1% at tt")),
-])
+@pytest.mark.parametrize("deck", ["pin_capacitance.spice", "pin_capacitance_ss.spice"])
 def test_extracted_pins_within_two_percent(deck):
     # gate areas differ between the rails by design, so the pairs are held by capacitance
     extracted = subprocess.run(["signoff", "extract", "signoff/wddl.toml", "wddl_and2_1"], cwd=ROOT,

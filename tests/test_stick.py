@@ -47,7 +47,7 @@ def test_missing_file_fails(tmp_path):
 def test_real_cell_parses():
     stick = parse(ROOT / "cells" / "stick" / "wddl_and2_1.stick")
     assert (stick.name, stick.sites) == ("wddl_and2_1", 22)
-    assert [strip.kind for strip in stick.strips] == list("npppp" "nnnnnnn" "pp" "nppp")
+    assert [strip.kind for strip in stick.strips] == list("npppp" "nnnnnnn" "pp" "np")
 
 
 def test_cli_reports_garbled_file_and_line(tmp_path):

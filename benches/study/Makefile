@@ -1,4 +1,4 @@
-DECKS := output_load input_charge pin_capacitance pin_capacitance_ss two_flops pre_stand_in
+DECKS := output_load input_charge pin_capacitance pin_capacitance_ss drain_source two_flops pre_stand_in
 
 .PHONY: all extract $(DECKS)
 

@@ -45,18 +45,14 @@ class wddl_and2_1:
 
     # output inverters
     inv_nt = nfet(0.72)(d=X_T, g=nt, s=VGND, b=VNB)
-    inv_pt = pfet(0.85)(d=X_T, g=nt, s=VPWR, b=VPB)
+    inv_pt = pfet(0.755)(d=X_T, g=nt, s=VPWR, b=VPB)
+    inv_pt2 = pfet(0.755)(d=X_T, g=nt, s=VPWR, b=VPB)
     inv_nf = nfet(0.72)(d=X_F, g=nf, s=VGND, b=VNB)
-    inv_pf = pfet(0.85)(d=X_F, g=nf, s=VPWR, b=VPB)
+    inv_pf = pfet(0.755)(d=X_F, g=nf, s=VPWR, b=VPB)
+    inv_pf2 = pfet(0.755)(d=X_F, g=nf, s=VPWR, b=VPB)
 
-    # second output fingers
-    # The dummy ties hold the first fingers at 0.85, so these stand outside the stage.
-    inv_pt2 = pfet(0.66)(d=X_T, g=nt, s=VPWR, b=VPB)
-    inv_pf2 = pfet(0.66)(d=X_F, g=nf, s=VPWR, b=VPB)
-
-    # layout dummies between the output drains
+    # layout dummy between the output drains
     dummy_nx = nfet(0.72)(d=X_T, g=VGND, s=X_F, b=VNB)
-    dummy_px = pfet(0.85)(d=X_T, g=VPWR, s=X_F, b=VPB)
 
     # pin and node matching
     # dummy_pa gives A_T a pfet gate against nor_reset's nfet gate on A_F, and the
