@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
@@ -68,6 +69,9 @@ class Setup:
     instance: str
     wrapper: str = ""
     load_ff: float = 0.0
+    use: str = ""
+    wiring: dict = None
+    precharge: str = ""
 
 
 def corners(path=LIMITS):
@@ -139,6 +143,11 @@ def patterns(inputs):
 
 def cycles_for(setup):
     inputs = setup.inputs
+    if setup.mode == "precharge":
+        # every repeat and change of A twice, the last cycle a repeat
+        order = [0] + de_bruijn(2) * 2 + [0]
+        table = assignments(1)
+        return [Cycle(i, {inputs[0]: table[k][0]}, measured=i > 0) for i, k in enumerate(order)]
     table = assignments(len(inputs))
     cycles = []
     for position, index in enumerate(energy_order(len(inputs))):
@@ -190,20 +199,25 @@ def ceiling(value, digits=3):
 
 # deck
 
+def paired(setup):
+    return setup.mode in ("pairs", "precharge")
+
+
 def pins(setup):
-    if setup.mode == "pairs":
-        return [f"{name}_{rail}" for name in setup.inputs for rail in "TF"]
+    if paired(setup):
+        found = [f"{name}_{rail}" for name in setup.inputs for rail in "TF"]
+        return found + ([setup.precharge] if setup.precharge else [])
     return list(setup.inputs)
 
 
 def output_nodes(setup):
-    if setup.mode == "pairs":
+    if paired(setup):
         return [f"{name}_{rail}" for name in setup.outputs for rail in "TF"]
     return list(setup.outputs)
 
 
 def pin_level(setup, pin, values):
-    if setup.mode == "pairs":
+    if paired(setup):
         name, rail = pin[:-2], pin[-1]
         return values[name] == (rail == "T")
     return values[pin]
@@ -211,7 +225,7 @@ def pin_level(setup, pin, values):
 
 def expected(setup, values):
     result = setup.function(values)
-    if setup.mode == "pairs":
+    if paired(setup):
         return {f"{name}_{rail}": result[name] == (rail == "T") for name in setup.outputs for rail in "TF"}
     return dict(result)
 
@@ -224,6 +238,8 @@ def timing(corner):
 def edges(setup, cycles, corner):
     """{pin: [(time in ns, level)]} for the ideal sources ahead of the drivers."""
     phase, period, late = timing(corner)
+    if setup.mode == "precharge":
+        return precharge_edges(setup, cycles, corner)
     levels = {pin: [] for pin in pins(setup)}
     previous = {pin: False for pin in levels}
     for cycle in cycles:
@@ -240,12 +256,37 @@ def edges(setup, cycles, corner):
     return levels
 
 
+def precharge_edges(setup, cycles, corner):
+    """PRE low in each evaluate, and the static pair changed a quarter phase into the precharge before a new value."""
+    phase, period, late = timing(corner)
+    name = setup.inputs[0]
+    levels = {pin: [] for pin in pins(setup)}
+    for cycle in cycles:
+        start = cycle.index * period
+        levels[setup.precharge] += [(start + START_NS, False), (start + phase + START_NS, True)]
+        if cycle.index + 1 < len(cycles):
+            after = cycles[cycle.index + 1].values[name]
+            if after != cycle.values[name]:
+                when = start + phase + START_NS + late
+                levels[f"{name}_T"].append((when, after))
+                levels[f"{name}_F"].append((when, not after))
+    return levels
+
+
+def initial_level(setup, cycles, pin):
+    if setup.mode != "precharge":
+        return False
+    if pin == setup.precharge:
+        return True
+    return pin_level(setup, pin, cycles[0].values)
+
+
 def pin_name(setup, pin):
     return pin[:-2] if setup.mode == "pairs" else pin
 
 
-def pwl(points, vdd):
-    words, level = ["0", "0"], False
+def pwl(points, vdd, level=False):
+    words = ["0", f"{vdd if level else 0:g}"]
     for time, new in points:
         words += [f"{time:.4f}n", f"{vdd if level else 0:g}", f"{time + EDGE_NS:.4f}n", f"{vdd if new else 0:g}"]
         level = new
@@ -265,6 +306,8 @@ def supply(ports, node):
 
 def measures(setup, cycles, corner):
     """The meas lines and, per cycle, the names that the figures read."""
+    if setup.mode == "precharge":
+        return precharge_measures(setup, cycles, corner)
     phase, period, late = timing(corner)
     half = corner.vdd / 2
     lines, names = [], []
@@ -319,6 +362,50 @@ def measures(setup, cycles, corner):
     return lines, names
 
 
+def precharge_measures(setup, cycles, corner):
+    phase, period, _ = timing(corner)
+    half = corner.vdd / 2
+    name, pre = setup.inputs[0], setup.precharge.lower()
+    lines, names = [], []
+    for cycle in cycles:
+        start, i = cycle.index * period, cycle.index
+        record = {"cycle": i}
+        if cycle.measured:
+            record["supply"] = f"q_supply_{i}"
+            lines.append(f"meas tran q_supply_{i} integ i(vdut) from={start:.4f}n to={start + period:.4f}n")
+        if warm_up(cycle, cycles):
+            names.append(record)
+            continue
+
+        if cycle.measured:
+            record["charge"] = {setup.precharge: f"q_{pre}_{i}"}
+            lines.append(f"meas tran q_{pre}_{i} integ i(vsense_{pre}) from={start + phase:.4f}n to={start + period:.4f}n")
+            if cycle.index + 1 < len(cycles) and cycles[cycle.index + 1].values[name] != cycle.values[name]:
+                rising = f"{name}_{'T' if cycles[cycle.index + 1].values[name] else 'F'}".lower()
+                record["change"] = {rising: f"q_{rising}_{i}"}
+                lines.append(f"meas tran q_{rising}_{i} integ i(vsense_{rising}) from={start + phase:.4f}n to={start + period:.4f}n")
+        record["crossing"] = {
+            setup.precharge + "-": (f"t_{pre}_{i}_f", "fall"),
+            setup.precharge: (f"t_{pre}_{i}_r", "rise"),
+        }
+        lines.append(f"meas tran t_{pre}_{i}_f when v({pre})={half:g} fall=1 from={start:.4f}n to={start + phase:.4f}n")
+        lines.append(f"meas tran t_{pre}_{i}_r when v({pre})={half:g} rise=1 from={start + phase:.4f}n to={start + period:.4f}n")
+
+        now = expected(setup, cycle.values)
+        record["levels"], record["outputs"] = {}, {}
+        for out in output_nodes(setup):
+            node = out.lower()
+            record["levels"][out] = [(f"v_{node}_{i}_e", now[out], "evaluate"), (f"v_{node}_{i}_p", False, "precharge")]
+            lines.append(f"meas tran v_{node}_{i}_e find v({node}) at={start + phase:.4f}n")
+            lines.append(f"meas tran v_{node}_{i}_p find v({node}) at={start + period:.4f}n")
+            if now[out]:
+                record["outputs"][out] = [(f"t_{node}_{i}_r", "rise"), (f"t_{node}_{i}_f", "fall")]
+                lines.append(f"meas tran t_{node}_{i}_r when v({node})={half:g} rise=1 from={start:.4f}n to={start + phase:.4f}n")
+                lines.append(f"meas tran t_{node}_{i}_f when v({node})={half:g} fall=1 from={start + phase:.4f}n to={start + period:.4f}n")
+        names.append(record)
+    return lines, names
+
+
 def rises(setup, pin, cycle, cycles):
     level = pin_level(setup, pin, cycle.values)
     if setup.mode == "pairs":
@@ -345,7 +432,7 @@ def deck(setup, cycles, corner, header, netlists, load_ports):
     lines += ["", f"Vdut vdut 0 {vdd:g}", f"Vdrive vdrive 0 {vdd:g}", f"Vload vload 0 {vdd:g}", ""]
     for pin, points in edges(setup, cycles, corner).items():
         node = pin.lower()
-        lines.append(f"Vsource_{node} source_{node} 0 {pwl(points, vdd)}")
+        lines.append(f"Vsource_{node} source_{node} 0 {pwl(points, vdd, initial_level(setup, cycles, pin))}")
         connections = supply(driver_ports, "vdrive")
         connections |= {"A": f"source_{node}", "Y": f"middle_{node}"}
         lines.append(instance(f"Xfirst_{node}", library.DRIVER, driver_ports, connections))
@@ -353,7 +440,8 @@ def deck(setup, cycles, corner, header, netlists, load_ports):
         lines.append(instance(f"Xsecond_{node}", library.DRIVER, driver_ports, connections))
         lines.append(f"Vsense_{node} drive_{node} {node} 0")
 
-    connections = supply(setup.ports, "vdut") | {port: port.lower() for port in pins(setup) + output_nodes(setup)}
+    inputs = setup.wiring or {port: port.lower() for port in pins(setup)}
+    connections = supply(setup.ports, "vdut") | inputs | {port: port.lower() for port in output_nodes(setup)}
     lines += ["", instance("Xdut", setup.instance, setup.ports, connections), ""]
 
     for out in output_nodes(setup):
@@ -361,12 +449,12 @@ def deck(setup, cycles, corner, header, netlists, load_ports):
         if setup.load_ff:
             lines.append(f"Cload_{node} {node} 0 {setup.load_ff:g}f")
             continue
-        if setup.mode == "pairs" and out.endswith("_F"):
+        if paired(setup) and out.endswith("_F"):
             continue
         connections = supply(load_ports, "vload")
         for name, level in library.LOAD_SIDE.items():
             connections |= {f"{name}_T": "vload" if level else "0", f"{name}_F": "0" if level else "vload"}
-        if setup.mode == "pairs":
+        if paired(setup):
             base = out[:-2]
             connections |= {f"{library.LOAD_PIN}_T": node, f"{library.LOAD_PIN}_F": f"{base.lower()}_f"}
         else:
@@ -425,6 +513,8 @@ def wanted(names):
         if "supply" in record:
             found.append(record["supply"])
         for name in record.get("charge", {}).values():
+            found.append(name)
+        for name in record.get("change", {}).values():
             found.append(name)
         for name, _ in record.get("crossing", {}).values():
             found.append(name)
@@ -492,8 +582,15 @@ def figures(setup, cycles, names, values, vdd):
     found["supply_energy_fj"] = sum(supply_fj) / len(supply_fj)
     found["input_energy_fj"] = sum(input_fj) / len(input_fj)
 
+    if setup.mode == "precharge":
+        changes = [vdd * value * 1e15 for record in names for value in
+                   (values[name] for name in record.get("change", {}).values())]
+        if not changes:
+            raise BenchError(f"the sequence never changed {setup.inputs[0]}, so its charge is undefined")
+        found[f"{setup.inputs[0].lower()}_change_fj"] = max(changes)
+
     timed = delays(setup, cycles, names, values)
-    if setup.mode == "pairs":
+    if paired(setup):
         for edge in ("rise", "fall"):
             skews = []
             for pattern in dict.fromkeys(p for p, _, _, _, _ in timed):
@@ -520,20 +617,30 @@ PRINTED = [
     ("ned_supply_pct", 3, True), ("nsd_supply_pct", 3, True),
     ("ned_with_input_pct", 3, True), ("nsd_with_input_pct", 3, True),
     ("energy_fj", 3, False), ("supply_energy_fj", 3, False), ("input_energy_fj", 3, False),
+    ("a_change_fj", 3, False),
     ("rise_skew_pct", 3, True), ("fall_skew_pct", 3, True),
     ("rise_spread_pct", 3, True), ("fall_spread_pct", 3, True),
 ]
 
 
-def format_figures(found):
+def format_figures(found, uses=()):
+    lines = figure_lines(found, "", uses)
+    for use in uses:
+        lines += figure_lines(found, use + "_", ())
+    return "\n".join(lines)
+
+
+def figure_lines(found, prefix, uses):
+    own = {name[len(prefix):]: value for name, value in found.items() if name.startswith(prefix)
+           and not any(name.startswith(use + "_") for use in uses)}
     lines = []
     for name, digits, upward in PRINTED:
-        if name in found:
-            value = ceiling(found[name], digits) if upward else found[name]
-            lines.append(f"{name} = {value:.{digits}f}")
-    for name in sorted(name for name in found if name.endswith("_ps")):
-        lines.append(f"{name} = {ceiling(found[name], 1):.1f}")
-    return "\n".join(lines)
+        if name in own:
+            value = ceiling(own[name], digits) if upward else own[name]
+            lines.append(f"{prefix}{name} = {value:.{digits}f}")
+    for name in sorted(name for name in own if name.endswith("_ps")):
+        lines.append(f"{prefix}{name} = {ceiling(own[name], 1):.1f}")
+    return lines
 
 
 # running
@@ -581,13 +688,76 @@ def run(setup, corner, header, netlists, folder):
     return found
 
 
+WORST = ("ned_pct", "nsd_pct", "ned_supply_pct", "nsd_supply_pct", "ned_with_input_pct", "nsd_with_input_pct",
+         "rise_skew_pct", "fall_skew_pct", "rise_spread_pct", "fall_spread_pct")
+
+
+def combine(results):
+    """Figures of a cell used several ways: the worst of its uses, energies from its own assignments, and each use's own."""
+    found = dict(results[0][1])
+    for name in found:
+        if name in WORST or name.endswith("_ps"):
+            found[name] = max(figures[name] for _, figures in results)
+    for use, figures in results:
+        for name, value in figures.items():
+            found[f"{use}_{name}"] = value
+    return found
+
+
+def run_uses(setups, corner, header, netlists, folder):
+    """One deck and run folder a use, the runs side by side; a single use keeps its figures' plain names."""
+    if len(setups) == 1:
+        return run(setups[0], corner, header, netlists, folder)
+    with ThreadPoolExecutor(max_workers=len(setups)) as pool:
+        jobs = [pool.submit(run, setup, corner, header, netlists, folder / setup.use) for setup in setups]
+        results = []
+        for setup, job in zip(setups, jobs):
+            try:
+                results.append((setup.use, job.result()))
+            except BenchError as error:
+                raise BenchError(f"{setup.use} use: {error}") from None
+    return combine(results)
+
+
 # cells
 
 def wddl_setup(cell, netlist):
     if cell not in library.WDDL:
         raise BenchError(f"{cell} is not a cell of the library; the bench knows {', '.join(library.WDDL)}")
     logic = library.WDDL[cell]
-    return Setup(cell, logic.inputs, logic.outputs, logic.function, "pairs", subckt_ports(netlist, cell), cell)
+    mode = "precharge" if cell in library.PRECHARGE else "pairs"
+    return Setup(cell, logic.inputs, logic.outputs, logic.function, mode, subckt_ports(netlist, cell), cell,
+                 precharge=library.PRECHARGE.get(cell, ""))
+
+
+def use_setup(base, use, inputs, sources):
+    """The cell in another assignment: each pair of the use drives the cell pins that name it, "!" swapping its rails."""
+    if sorted(sources) != sorted(base.inputs):
+        raise BenchError(f"the {use} use of {base.cell} drives {', '.join(sorted(sources))}, "
+                         f"not the cell's pairs {', '.join(base.inputs)}")
+    unknown = sorted({source.lstrip("!") for source in sources.values()} - set(inputs))
+    if unknown:
+        raise BenchError(f"the {use} use of {base.cell} names {', '.join(unknown)}, which is not one of its pairs")
+    wiring = {}
+    for pin, source in sources.items():
+        name, swapped = source.lstrip("!").lower(), source.startswith("!")
+        wiring[f"{pin}_T"] = f"{name}_{'f' if swapped else 't'}"
+        wiring[f"{pin}_F"] = f"{name}_{'t' if swapped else 'f'}"
+
+    def function(values):
+        return base.function({pin: values[source.lstrip("!")] != source.startswith("!") for pin, source in sources.items()})
+
+    return Setup(base.cell, tuple(inputs), base.outputs, function, "pairs", base.ports, base.instance,
+                 use=use, wiring=wiring)
+
+
+def wddl_setups(cell, netlist):
+    base = wddl_setup(cell, netlist)
+    uses = library.USES.get(cell, {})
+    if not uses:
+        return [base]
+    base.use = "complementary"
+    return [base] + [use_setup(base, use, inputs, sources) for use, (inputs, sources) in uses.items()]
 
 
 def kit_logic(cell):

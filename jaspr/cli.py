@@ -119,11 +119,16 @@ def bench_balance(arguments):
     elif arguments.single:
         setup = balance.single_setup(arguments.cell, netlists)
     else:
-        setup = balance.wddl_setup(arguments.cell, netlists[arguments.cell])
-    setup.load_ff = arguments.load_ff or 0.0
+        setups = balance.wddl_setups(arguments.cell, netlists[arguments.cell])
+    if arguments.pair or arguments.single:
+        setups = [setup]
+    for each in setups:
+        each.load_ff = arguments.load_ff or 0.0
 
-    found = balance.run(setup, corner, header.resolve(), {cell: path.resolve() for cell, path in netlists.items()}, folder)
-    print(balance.format_figures(found))
+    resolved = {cell: path.resolve() for cell, path in netlists.items()}
+    found = balance.run_uses(setups, corner, header.resolve(), resolved, folder)
+    uses = [each.use for each in setups] if len(setups) > 1 else []
+    print(balance.format_figures(found, uses))
     return 0
 
 

@@ -145,6 +145,19 @@ def test_bad_request_raises(cell, ports):
         spicefix.fix(RAW, cell, ports)
 
 
+def test_port_order_puts_single_ended_pins_after_the_pairs():
+    order = spicefix.port_order(["PRE", "A_F", "A_T"], ["X_T", "X_F"])
+    assert order == ["A_T", "A_F", "PRE", "X_T", "X_F", "VGND", "VNB", "VPB", "VPWR"]
+    assert spicefix.port_order(["CLK", "D_T", "D_F"], ["ERR"])[:4] == ["D_T", "D_F", "CLK", "ERR"]
+
+
+def test_unknown_or_repeated_single_ended_pin_raises():
+    with pytest.raises(spicefix.NetlistError, match="neither one rail"):
+        spicefix.port_order(["A_T", "A_F", "RESET"], ["X_T", "X_F"])
+    with pytest.raises(spicefix.NetlistError, match="declared twice"):
+        spicefix.port_order(["A_T", "A_F", "PRE", "PRE"], ["X_T", "X_F"])
+
+
 def test_unpaired_pin_raises():
     with pytest.raises(spicefix.NetlistError):
         spicefix.port_order(["A_T", "A_F", "B_T"], ["X_T", "X_F"])

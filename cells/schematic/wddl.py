@@ -63,4 +63,45 @@ class wddl_and2_1:
     load_nf = nfet(0.50)(d=nf, g=VGND, s=VGND, b=VNB)
 
 
-CELLS = {"wddl_and2_1": wddl_and2_1}
+@h.module
+class wddl_pre_1:
+    A_T, A_F, PRE = h.Inputs(3)
+    X_T, X_F = h.Outputs(2)
+    VGND, VNB, VPB, VPWR = h.Inouts(4)
+
+    enable, nt, nf, st, sf = h.Signals(5)
+
+    # precharge inverter shared by both rails
+    pre_n = nfet(0.74)(d=enable, g=PRE, s=VGND, b=VNB)
+    pre_p = pfet(1.12)(d=enable, g=PRE, s=VPWR, b=VPB)
+
+    # true rail nand2
+    # The A nfet is at the bottom, so the stack's node st is already low when enable rises on a
+    # rail whose A is 1. reset_t empties st in every precharge, so that the rail whose A is 0
+    # charges st in every evaluate whatever A was before.
+    nand_t_enable = nfet(0.90)(d=nt, g=enable, s=st, b=VNB)
+    nand_t_a = nfet(0.90)(d=st, g=A_T, s=VGND, b=VNB)
+    nand_t_pa = pfet(0.42)(d=nt, g=A_T, s=VPWR, b=VPB)
+    nand_t_penable = pfet(0.42)(d=nt, g=enable, s=VPWR, b=VPB)
+    reset_t = nfet(0.42)(d=st, g=PRE, s=VGND, b=VNB)
+
+    # false rail nand2
+    nand_f_enable = nfet(0.90)(d=nf, g=enable, s=sf, b=VNB)
+    nand_f_a = nfet(0.90)(d=sf, g=A_F, s=VGND, b=VNB)
+    nand_f_pa = pfet(0.42)(d=nf, g=A_F, s=VPWR, b=VPB)
+    nand_f_penable = pfet(0.42)(d=nf, g=enable, s=VPWR, b=VPB)
+    reset_f = nfet(0.42)(d=sf, g=PRE, s=VGND, b=VNB)
+
+    # output inverters
+    inv_nt = nfet(0.72)(d=X_T, g=nt, s=VGND, b=VNB)
+    inv_pt = pfet(0.755)(d=X_T, g=nt, s=VPWR, b=VPB)
+    inv_pt2 = pfet(0.755)(d=X_T, g=nt, s=VPWR, b=VPB)
+    inv_nf = nfet(0.72)(d=X_F, g=nf, s=VGND, b=VNB)
+    inv_pf = pfet(0.755)(d=X_F, g=nf, s=VPWR, b=VPB)
+    inv_pf2 = pfet(0.755)(d=X_F, g=nf, s=VPWR, b=VPB)
+
+    # layout dummy between the output drains
+    dummy_nx = nfet(0.72)(d=X_T, g=VGND, s=X_F, b=VNB)
+
+
+CELLS = {"wddl_and2_1": wddl_and2_1, "wddl_pre_1": wddl_pre_1}
