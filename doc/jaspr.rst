@@ -8,9 +8,9 @@ only under ``build/``.
 Balance bench
 -------------
 
-``jaspr bench balance CELL`` writes one ngspice deck for the cell at one
-corner, runs it with one thread, and prints its figures as ``name = value``
-lines. The rules of the bench and the meaning of its main figures are those of
+``jaspr bench balance CELL`` writes one ngspice deck for each use of the cell
+at one corner, runs each with one thread, and prints the figures as
+``name = value`` lines. The rules of the bench and the meaning of its main figures are those of
 Row template and rules, section Charge-balance benches.
 
 .. list-table::
@@ -46,6 +46,12 @@ platform's GDS the first time it is needed. The deck, its log and
 ``results.json`` (every cycle's energy and every delay) go to
 ``build/bench/balance/LABEL/CORNER/``.
 
+A cell with further uses, such as wddl_ao22_1 as XOR and MUX2, runs its decks
+side by side in run folders named after each use. The figures without a prefix
+are then the worst over the uses, and the energies those of the cell's own
+complementary assignments. Each use's figures follow under its name, as
+``complementary_ned_pct``, ``xor_ned_pct`` and ``mux2_ned_pct``.
+
 Under ``signoff run`` the bench is ``[[bench]] wddl_and2_1_balance`` of
 ``signoff/wddl.toml``. It then takes the netlist, header, corner and run folder
 that signoff hands it in ``SIGNOFF_NETLIST``, ``SIGNOFF_HEADER``,
@@ -68,6 +74,9 @@ extracts nothing of the library itself.
      - mean energy of a cycle, input term included
    * - ``supply_energy_fj``, ``input_energy_fj``
      - the two parts of ``energy_fj``
+   * - ``a_change_fj``
+     - wddl_pre_1 only, the largest energy that the rising rail of A takes
+       from its driver on a change
    * - ``rise_skew_pct``, ``fall_skew_pct``
      - skew of the evaluate and precharge edges between the rails
    * - ``rise_spread_pct``, ``fall_spread_pct``

@@ -432,13 +432,23 @@ Balance bench.
 
 Two cells need their own sequence.
 
-* wddl_pre_1 keeps A complementary throughout and changes it only while PRE is
-  high, so that PRE alone makes the precharge. The sequence holds both
-  repeated and changed values of A.
+* wddl_pre_1 keeps A complementary throughout and changes it a quarter phase
+  after PRE rises, so that PRE alone makes the precharge. Every repeat and
+  every change of A occurs twice. The input term counts PRE, and the charge
+  that the rising rail of A takes on a change belongs to the block's static
+  port, so it is reported apart as the largest over the changes.
 * wddl_dff_1 must either hold storage that returns to 0,0 before it takes each
   new pair, or carry a matched dummy that switches when the data repeats. Its
   balance bench runs on the schematic before the cell is laid out, in plan
   step 5.
+
+A cell that the block uses in more than one assignment runs once in each, and
+is judged on the worst of its uses, figure by figure. wddl_ao22_1 runs over its
+complementary assignments, as XOR with A1 = A, A2 = not B, B1 = not A and
+B2 = B over every ordered pair of the four values of A and B, and as MUX2 with
+A1 = S, B1 = not S, A2 = D1 and B2 = D0 over every ordered pair of the eight
+values of S, D0 and D1. One pair of drivers serves all the pins that a pair of
+the use drives.
 
 The energy figures come from the cycles of the order above, in which all
 inputs move together. The cycles with a late pair follow them in the same

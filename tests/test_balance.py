@@ -18,7 +18,7 @@ def and2():
     return balance.Setup("wddl_and2_1", logic.inputs, logic.outputs, logic.function, "pairs", PORTS, "wddl_and2_1")
 
 
-def synthetic(setup, energies, input_fj=None, delay=None, level=None):
+def synthetic(setup, energies, input_fj=None, delay=None, level=None, change_fj=None):
     """An ngspice log of the bench's measures, with the cycle energies and delays that a case asks for."""
     cycles = balance.cycles_for(setup)
     _, names = balance.measures(setup, cycles, TT)
@@ -37,6 +37,8 @@ def synthetic(setup, energies, input_fj=None, delay=None, level=None):
         charges = record.get("charge", {})
         for name in charges.values():
             lines.append(f"{name} = {extra[cycle.index] / len(charges) / TT.vdd * 1e-15:.12e}")
+        for name in record.get("change", {}).values():
+            lines.append(f"{name} = {change_fj(cycle) / TT.vdd * 1e-15:.12e}")
         rise_at, fall_at = start + 0.2e-9, start + (phase + 0.2) * 1e-9
         for name, edge in record.get("crossing", {}).values():
             lines.append(f"{name} = {(rise_at if edge == 'rise' else fall_at):.12e}")
@@ -48,6 +50,14 @@ def synthetic(setup, energies, input_fj=None, delay=None, level=None):
                 base = rise_at if edge == "rise" else fall_at
                 lines.append(f"{name} = {base + delay(cycle.pattern, out, edge) * 1e-12:.12e}")
     return "\n".join(lines + [balance.DONE, ""]), cycles, names
+
+
+def ao22():
+    return balance.wddl_setup("wddl_ao22_1", CASES / "ports.spice")
+
+
+def pre():
+    return balance.wddl_setup("wddl_pre_1", CASES / "ports.spice")
 
 
 def printed(setup, text, cycles, names):
@@ -256,6 +266,100 @@ def test_five_pairs_follow_all_true_and_all_false():
     assert all((0, k) in follows and (31, k) in follows for k in range(32))
 
 
+def test_precharge_sequence_repeats_and_changes_each_value_twice():
+    cycles = balance.cycles_for(pre())
+    values = [cycle.values["A"] for cycle in cycles]
+    assert not cycles[0].measured and all(cycle.measured for cycle in cycles[1:])
+    steps = [(a, b) for a, b in zip(values[1:], values[2:])]
+    assert sorted(set(steps)) == [(False, False), (False, True), (True, False), (True, True)]
+    assert all(steps.count(step) == 2 for step in set(steps) if step != (values[-2], values[-1]))
+
+
+def test_static_pair_changes_only_while_pre_is_high():
+    setup = pre()
+    cycles = balance.cycles_for(setup)
+    points = balance.edges(setup, cycles, TT)
+    phase, period, _ = balance.timing(TT)
+    assert balance.initial_level(setup, cycles, "PRE")
+    assert len(points["PRE"]) == 2 * len(cycles)
+    for pin in ("A_T", "A_F"):
+        assert points[pin]
+        for time, _ in points[pin]:
+            into = time % period
+            assert phase + balance.START_NS + balance.EDGE_NS < into < period
+
+
+# uses of one cell
+
+def test_xor_use_swaps_the_rails_it_names():
+    setup = balance.use_setup(ao22(), "xor", *library.USES["wddl_ao22_1"]["xor"])
+    assert setup.wiring == {"A1_T": "a_t", "A1_F": "a_f", "A2_T": "b_f", "A2_F": "b_t",
+                            "B1_T": "a_f", "B1_F": "a_t", "B2_T": "b_t", "B2_F": "b_f"}
+    for a in (True, False):
+        for b in (True, False):
+            assert setup.function({"A": a, "B": b}) == {"X": a != b}
+
+
+def test_mux2_use_selects_with_s():
+    setup = balance.use_setup(ao22(), "mux2", *library.USES["wddl_ao22_1"]["mux2"])
+    for s, d0, d1 in ((True, False, True), (True, True, False), (False, True, False), (False, False, True)):
+        assert setup.function({"S": s, "D0": d0, "D1": d1}) == {"X": d1 if s else d0}
+
+
+@pytest.mark.parametrize("sources, message", [
+    ({"A1": "A", "A2": "!B", "B1": "!A"}, "not the cell's pairs"),
+    ({"A1": "A", "A2": "!C", "B1": "!A", "B2": "B"}, "names C"),
+])
+def test_use_that_does_not_fit_the_cell(sources, message):
+    with pytest.raises(balance.BenchError, match=message):
+        balance.use_setup(ao22(), "xor", ("A", "B"), sources)
+
+
+@pytest.mark.parametrize("first_worse", [False, True])
+def test_worst_over_uses_in_either_order(first_worse):
+    worse = {"ned_pct": 4.2, "nsd_pct": 1.1, "rise_skew_pct": 30.0, "energy_fj": 90.0, "x_t_rise_ps": 120.0}
+    better = {"ned_pct": 2.1, "nsd_pct": 0.6, "rise_skew_pct": 12.0, "energy_fj": 80.0, "x_t_rise_ps": 100.0}
+    results = [("complementary", worse), ("xor", better)] if first_worse else [("complementary", better), ("xor", worse)]
+    found = balance.combine(results)
+    assert (found["ned_pct"], found["nsd_pct"], found["rise_skew_pct"], found["x_t_rise_ps"]) == (4.2, 1.1, 30.0, 120.0)
+    assert found["energy_fj"] == results[0][1]["energy_fj"]
+    assert found["xor_ned_pct"] == results[1][1]["ned_pct"]
+    lines = balance.format_figures(found, ["complementary", "xor"]).splitlines()
+    assert lines[0] == "ned_pct = 4.200"
+    assert "complementary_ned_pct = " + f"{results[0][1]['ned_pct']:.3f}" in lines
+    assert "xor_x_t_rise_ps = " + f"{results[1][1]['x_t_rise_ps']:.1f}" in lines
+    assert sum(line.startswith("ned_pct") for line in lines) == 1
+
+
+# the static pair's charge
+
+@pytest.mark.parametrize("larger_first", [False, True])
+def test_pair_change_is_the_largest_change(larger_first):
+    setup = pre()
+    cycles = balance.cycles_for(setup)
+    changes = [cycle.index for cycle in cycles if cycle.index + 1 < len(cycles)
+               and cycles[cycle.index + 1].values["A"] != cycle.values["A"]]
+    large = changes[0] if larger_first else changes[-1]
+    text, cycles, names = synthetic(setup, [60.0] * (len(cycles) - 1),
+                                    change_fj=lambda cycle: 9.721 if cycle.index == large else 9.5)
+    assert printed(setup, text, cycles, names)["a_change_fj"] == "9.721"
+
+
+def test_sequence_without_a_change_has_no_pair_charge():
+    setup = pre()
+    cycles = [balance.Cycle(i, {"A": True}, measured=i > 0) for i in range(4)]
+    _, names = balance.measures(setup, cycles, TT)
+    assert not any("change" in record for record in names)
+    values = {name: 0.0 for name in balance.wanted(names)}
+    for record in names:
+        if "supply" in record:
+            values[record["supply"]] = -1e-13
+        for levels in record.get("levels", {}).values():
+            values |= {name: TT.vdd if high else 0.0 for name, high, _ in levels}
+    with pytest.raises(balance.BenchError, match="never changed A"):
+        balance.figures(setup, cycles, names, values, TT.vdd)
+
+
 # hand checks with ngspice and no kit models
 
 def run_cli(arguments, capsys):
@@ -287,6 +391,39 @@ def test_energy_is_c_v_squared(tmp_path, capsys):
     assert float(figures["supply_energy_fj"]) == pytest.approx(100 * 1.8 ** 2, rel=0.01)
     assert float(figures["input_energy_fj"]) == pytest.approx(2 * 2 * 1.8 ** 2, rel=0.01)
     assert float(figures["ned_pct"]) < 0.1
+
+
+def test_precharge_energy_and_pair_charge_are_c_v_squared(tmp_path, capsys):
+    cells = tmp_path / "cells.spice"
+    cells.write_text((CASES / "hand_pre.spice").read_text() + (CASES / "hand_cell.spice").read_text())
+    arguments = hand_arguments(tmp_path, cells)
+    arguments[0] = "wddl_pre_1"
+    code, out, err = run_cli(arguments, capsys)
+    assert code == 0, err
+    figures = dict(line.split(" = ") for line in out.splitlines())
+
+    # 100 fF charged once a cycle, PRE's 2 fF as the input term, and one 3 fF rail of A on a change
+    assert float(figures["supply_energy_fj"]) == pytest.approx(100 * 1.8 ** 2, rel=0.01)
+    assert float(figures["input_energy_fj"]) == pytest.approx(2 * 1.8 ** 2, rel=0.01)
+    assert float(figures["a_change_fj"]) == pytest.approx(3 * 1.8 ** 2, rel=0.01)
+    assert float(figures["ned_pct"]) < 0.1
+
+
+def test_each_use_runs_and_prints_its_own_figures(tmp_path, capsys):
+    cells = tmp_path / "cells.spice"
+    cells.write_text((CASES / "hand_ao22.spice").read_text() + (CASES / "hand_cell.spice").read_text())
+    arguments = hand_arguments(tmp_path, cells)
+    arguments[0] = "wddl_ao22_1"
+    code, out, err = run_cli(arguments, capsys)
+    assert code == 0, err
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
+
+    # four pins of 2 fF rise in every evaluate, whichever pairs drive them
+    for use in ("complementary", "xor", "mux2"):
+        assert figures[f"{use}_supply_energy_fj"] == pytest.approx(100 * 1.8 ** 2, rel=0.01)
+        assert figures[f"{use}_input_energy_fj"] == pytest.approx(4 * 2 * 1.8 ** 2, rel=0.01)
+        assert (tmp_path / "run" / "wddl_ao22_1" / "tt" / use / "results.json").is_file()
+    assert figures["ned_pct"] == max(figures[f"{use}_ned_pct"] for use in ("complementary", "xor", "mux2"))
 
 
 ARC = """* one evaluate edge of the stand-in, apart from the bench
