@@ -51,11 +51,11 @@ Pins are li1 bars on li1 tracks. The false pin of each pair stands one track rig
    * - X_T
      - output
      - li1 bar on track 17
-     - x 8.40, y 0.620 to 2.600
+     - x 8.40, y 0.620 to 1.750
    * - X_F
      - output
      - li1 bar on track 18
-     - x 8.88, y 0.620 to 2.600
+     - x 8.88, y 0.620 to 1.750
    * - VGND
      - inout
      - met1 rail
@@ -73,7 +73,7 @@ Pins are li1 bars on li1 tracks. The false pin of each pair stands one track rig
      - met1 rail
      - y 3.085 to 3.575
 
-The A pins reach met1 tracks 1.295 and 1.665, the B pins 2.405 and 2.775, and the X pins 0.925 to 2.405. The route of nf takes the track at 2.035 across the X pins.
+The A pins reach met1 tracks 1.295 and 1.665, the B pins 2.405 and 2.775, and the X pins 0.925 to 1.665. The route of nf takes the track at 2.035 above the X pins.
 
 Topology
 ~~~~~~~~
