@@ -171,7 +171,7 @@ B last     68.0      77.6      192.8     178.1
 
 X_F hardly moves with the pattern, since each false input acts through one device of its own. X_T's rise spans a ratio of 1.43 and its fall 1.82, because the series stack's delay depends on which input arrives last. With B last, nt is already part discharged when B_T rises, since nand_pass is on while B_F is low and A_T has pulled sn down. For the skew to stay within 10% in every pattern, X_T's three delays would have to lie within a ratio of 1.22 (1.105 squared) of each other, so no sizing of these stacks meets the rows. A true rail whose delay does not depend on the order of arrival is needed.
 
-While B arrives late with A at 1, nand_pb, nand_pass and nand_na also form a path from VPWR to VGND, and nt rests at 1.31 V at tt until B_T rises. The bench's energy cycles move all inputs together and do not see this current.
+While B arrives late with A at 1, nand_pb, nand_pass and nand_na also form a path from VPWR to VGND, and nt rests at 1.31 V at tt until B_T rises, in a copy of the bench's tt deck with measures of nt added. The bench's energy cycles move all inputs together and do not see this current.
 
 Attempts
 ~~~~~~~~

@@ -325,3 +325,47 @@ numbers in this document follow the current Order of work.
      - an unmet row stays pending with its figures, and the cell's document
        records the attempts
      - ``signoff/pending`` and Cells, section wddl_and2_1
+
+Findings of the cell work
+-------------------------
+
+Work on the cells found the following, each with the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - finding
+     - shown by
+     - what the project does
+   * - C1
+     - The kit's models give a device's drain and source sides unequal
+       capacitance at zero bias. At ss and 100 C a 0.72 um nfet reads 611 aF
+       on its drain and 568 aF on its source, and a 0.755 um pfet 368 aF and
+       513 aF. Extraction names the right-hand side of each device its drain,
+       so a pair whose rails are mirrored in the layout reads apart in the
+       pin-capacitance rule.
+     - ``benches/study/drain_source.spice``, and the X pair of wddl_and2_1 at
+       5.5% with a mirrored output stage
+     - each output's drain lies between two fingers of its own, so that both
+       outputs are the drain of one finger and the source of the other
+       (Cells, section wddl_and2_1)
+   * - C2
+     - With an AND true rail, the delay of the series stack depends on which
+       input arrives last, while the OR false rail evaluates through one
+       device whatever the order. The skew rows compare the rails pattern by
+       pattern, and X_T's delays over the patterns span a wider ratio than a
+       10% skew allows in each.
+     - the arrival-pattern table in Cells, section wddl_and2_1, Balance and
+       drive
+     - the skew rows of wddl_and2_1 stay in ``signoff/pending`` with the
+       figures
+   * - C3
+     - While B arrives late with A at 1, wddl_and2_1's nand_pb, nand_pass and
+       nand_na conduct from VPWR to VGND until B_T rises, and nt rests at
+       1.31 V at tt. The energy cycles of the bench move every input together
+       and do not see this current.
+     - a copy of the bench's tt deck for the extracted cell with measures of
+       nt added, not kept
+     - recorded in Cells, section wddl_and2_1
