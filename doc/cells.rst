@@ -205,7 +205,7 @@ Four attempts at the layout before this one found no floorplan in the time they 
 Pin capacitance
 ~~~~~~~~~~~~~~~
 
-``benches/study/pin_capacitance.spice`` and ``pin_capacitance_ss.spice`` measure each pin's capacitance on the extracted cell by AC analysis, with every other pin, supply and well at 0 V.
+``benches/study/pin_capacitance.py`` measures each pin's capacitance on the extracted cell by AC analysis at 1 MHz, with every other pin, supply and well at 0 V. ``make -C benches/study pins`` runs it on every cell of the library at tt and ss, and ``tests/test_schematic.py`` holds every pair within 2%.
 
 ====  ========  ==========  ==========  ==========
 pair  corner    true (aF)   false (aF)  difference

@@ -315,8 +315,8 @@ numbers in this document follow the current Order of work.
        devices
      - costs a day or more
      - the pin-capacitance study at tt and ss in steps 2 and 3
-     - ``benches/study/pin_capacitance.spice`` and ``pin_capacitance_ss.spice``
-       on the extracted cell, run by ``tests/test_schematic.py``, with the
+     - ``benches/study/pin_capacitance.py`` on each extracted cell at tt and
+       ss, run by ``tests/test_schematic.py``, with the
        table in Cells. Every pair of wddl_and2_1 is within 2% at both
        corners. The AO cells follow in plan step 3
    * - R35

@@ -1,6 +1,7 @@
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -202,15 +203,22 @@ def test_writer_matches_committed_netlist(tmp_path):
     assert out.read_bytes() == COMMITTED.read_bytes()
 
 
+def library_cells():
+    return tomllib.loads((ROOT / "signoff" / "wddl.toml").read_text())["library"]["cells"]
+
+
 @pytest.mark.models
-@pytest.mark.parametrize("deck", ["pin_capacitance.spice", "pin_capacitance_ss.spice"])
-def test_extracted_pins_within_two_percent(deck):
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("cell", library_cells())
+def test_extracted_pins_within_two_percent(cell, corner):
     # gate areas differ between the rails by design, so the pairs are held by capacitance
-    extracted = subprocess.run(["signoff", "extract", "signoff/wddl.toml", "wddl_and2_1"], cwd=ROOT,
+    extracted = subprocess.run(["signoff", "extract", "signoff/wddl.toml", cell], cwd=ROOT,
                                capture_output=True, text=True)
     assert extracted.returncode == 0, extracted.stdout[-500:] + extracted.stderr[-500:]
-    done = subprocess.run(["ngspice", "-b", deck], cwd=ROOT / "benches" / "study", capture_output=True, text=True)
-    spreads = dict(re.findall(r"(?m)^([abx])_spread_pct = (\S+)$", done.stdout))
-    assert set(spreads) == {"a", "b", "x"}, done.stdout[-500:]
+    done = subprocess.run(["python3", "benches/study/pin_capacitance.py", cell, "--corner", corner], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr[-500:]
+    spreads = dict(re.findall(r"(?m)^(\w+)_spread_pct = (\S+)$", done.stdout))
+    assert spreads, done.stdout[-500:]
     for pair, spread in spreads.items():
         assert float(spread) <= 2.0, f"pair {pair} is {spread}% apart"

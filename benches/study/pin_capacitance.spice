@@ -1,6 +1,0 @@
-* wddl_and2_1 pin capacitance by AC with every pin, supply and well at 0 V, tt
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../build/extracted/wddl_and2_1.spice
-.temp 25
-.include pin_capacitance_body.spice
-.end
