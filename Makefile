@@ -1,4 +1,4 @@
-CELLS := wddl_and2_1
+CELLS := wddl_and2_1 wddl_pre_1
 PYTHON := .venv/jaspr/bin/python
 HDL21 := .venv/hdl21/bin/python
 JASPR_STAMP := .venv/jaspr/installed

@@ -220,6 +220,119 @@ X     ss        2409        2414        0.2%
 
 Every pair is within the 2% rule at both corners. The output stage with both rails mirrored about a tied pfet dummy read the X pair 0.1% apart at tt and 5.5% at ss, and 0.6% with the ss models at 25 C. ``benches/study/drain_source.spice`` shows why. At ss and 100 C, with every node at 0 V, a 0.72 um nfet reads 611 aF on its drain and 568 aF on its source, and a 0.755 um pfet 368 aF and 513 aF. In the mirrored stage X_T was the drain of more output pfet width than X_F, because extraction names the right-hand side of each device its drain. With each p drain between its own two fingers, both outputs are the drain of one finger and the source of the other. The X pins now carry 730 aF less at tt than before, since each rail has one p drain in place of two.
 
+wddl_pre_1
+----------
+
+Function
+~~~~~~~~
+
+wddl_pre_1 takes a statically complementary pair from a block's ports and inserts the precharge wave. PRE is single-ended and its high level is the precharge. A changes only while PRE is high.
+
+======  ====================
+output  function
+======  ====================
+X_T     A_T & !PRE
+X_F     A_F & !PRE
+======  ====================
+
+Pins
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - shape
+     - position (um)
+   * - A_T
+     - input
+     - li1 bar on track 7
+     - x 3.60, y 1.210 to 1.750
+   * - A_F
+     - input
+     - li1 bar on track 8
+     - x 4.08, y 1.210 to 1.750
+   * - PRE
+     - input, single-ended
+     - li1 bar on track 11
+     - x 5.52, y 1.210 to 1.750
+   * - X_T
+     - output
+     - li1 bar on track 17
+     - x 8.40, y 0.620 to 1.750
+   * - X_F
+     - output
+     - li1 bar on track 18
+     - x 8.88, y 0.620 to 1.750
+
+VGND, VNB, VPB and VPWR are as in wddl_and2_1.
+
+Topology
+~~~~~~~~
+
+An inverter turns PRE into enable, shared by both rails. Each rail is a NAND2 of its A rail and enable followed by the output stage of wddl_and2_1. The A nfet stands at the bottom of each stack and the enable nfet at the top, so the series node of a rail whose A is 1 is already low when enable rises. A reset nfet gated by PRE empties each series node in every precharge, so the rail whose A is 0 charges its series node in every evaluate, whatever A was before. Each evaluate therefore holds the same events, one output rising and both series nodes swinging, and a change of A while PRE is high moves no internal node, since both stacks' nodes then sit at VPWR or at 0 on both sides of the A devices.
+
+The input inverters of the stand-in in ``benches/study/pre_stand_in.spice`` switched only when A changed, so that it drew 6.0 fJ on repeats and 11.8 fJ on changes. wddl_pre_1 needs no inverter on A, because the NAND2 of A and enable is the inversion.
+
+Devices
+~~~~~~~
+
+================  =====  =====  ===================  ===============================
+device            type   W      drain, gate, source  role
+================  =====  =====  ===================  ===============================
+pre_n             nfet   0.74   enable, PRE, VGND    precharge inverter
+pre_p             pfet   1.12   enable, PRE, VPWR    precharge inverter
+nand_t_enable     nfet   0.90   nt, enable, st       true NAND2, top
+nand_t_a          nfet   0.90   st, A_T, VGND        true NAND2, bottom
+nand_t_pa         pfet   0.42   nt, A_T, VPWR        true NAND2 pull-up
+nand_t_penable    pfet   0.42   nt, enable, VPWR     true NAND2 pull-up
+reset_t           nfet   0.42   st, PRE, VGND        empties st in precharge
+nand_f_enable     nfet   0.90   nf, enable, sf       false NAND2, top
+nand_f_a          nfet   0.90   sf, A_F, VGND        false NAND2, bottom
+nand_f_pa         pfet   0.42   nf, A_F, VPWR        false NAND2 pull-up
+nand_f_penable    pfet   0.42   nf, enable, VPWR     false NAND2 pull-up
+reset_f           nfet   0.42   sf, PRE, VGND        empties sf in precharge
+inv_nt, inv_nf    nfet   0.72   X_T, X_F             output stage of wddl_and2_1
+inv_pt, inv_pt2,  pfet   0.755  X_T, X_F             output stage of wddl_and2_1
+inv_pf, inv_pf2
+dummy_nx          nfet   0.72   X_T, VGND, X_F       between the output drains
+================  =====  =====  ===================  ===============================
+
+Layout
+~~~~~~
+
+The cell is 22 sites wide, 10.56 by 3.33 um. The precharge inverter stands at the left edge, then the two NAND2 stacks mirrored about column 15 with pair A in the band between them, and the output stage of wddl_and2_1 at the same columns as there. nt reaches its inverter over met1 on the track at 0.925 and nf on the track at 2.035. PRE reaches the precharge inverter and reset_f by a poly lane above the p strips.
+
+Balance and drive
+~~~~~~~~~~~~~~~~~
+
+The figures come from ``jaspr bench balance wddl_pre_1`` on the extracted cell at tt and ss, run alone. Delays are the slowest of each output at the bench's load of one wddl_and2_1 input pin.
+
+=======  =====  =====  ==========  ==========  =============  =============  ============
+corner   NED    NSD    energy      A change    rise X_T,      fall X_T,      skew rise,
+                       (fJ)        (fJ)        X_F (ps)       X_F (ps)       fall
+=======  =====  =====  ==========  ==========  =============  =============  ============
+tt       0.85%  0.41%  79.8        7.24        119.4, 117.8   184.3, 185.0   1.3%, 0.4%
+ss       0.95%  0.46%  63.3        5.55        176.0, 173.8   281.9, 282.7   1.2%, 0.3%
+=======  =====  =====  ==========  ==========  =============  =============  ============
+
+The balance and skew rows pass at both corners. Both rails have the same topology, so their delays differ only by the load and wiring. At the bench load the rising delays are 1.36 and 1.31 times sky130_fd_sc_hs__and2_1's 87.5 ps and 133.9 ps at tt and ss, past the 1.2 that the design allows. At 10 fF they are 145.2 and 211.4 ps, 1.19 and 1.18 times and2_1's, from ``make compare`` (``benches/compare.txt``). The schematic reads 92.6 ps at tt. In a copy of the extracted netlist at tt, removing enable's wiring brought X_T's rise to 104.5 ps, removing nt's and nf's to 107.4 ps and removing PRE's to 113.6 ps, so a floorplan with shorter enable, nt and nf wiring is needed. The miss stands in ``signoff/pending`` as ``plan:figure:wddl_pre_1_drive``.
+
+Pin capacitance
+~~~~~~~~~~~~~~~
+
+``benches/study/pin_capacitance.py`` on the extracted cell, with every other pin, supply and well at 0 V. PRE reads 3856 aF at tt and 3810 aF at ss.
+
+====  ========  ==========  ==========  ==========
+pair  corner    true (aF)   false (aF)  difference
+====  ========  ==========  ==========  ==========
+A     tt        1392        1387        0.4%
+X     tt        2164        2134        1.4%
+A     ss        1370        1362        0.6%
+X     ss        2403        2402        0.1%
+====  ========  ==========  ==========  ==========
+
 Beside the kit's cells
 ----------------------
 
@@ -249,6 +362,8 @@ cell                                        sites  area (um2)
 ==========================================  =====  ==========
 wddl_and2_1                                 22     35.165
 sky130_fd_sc_hs__and2_1 plus or2_1          10     15.984
+wddl_pre_1                                  22     35.165
+two sky130_fd_sc_hs__and2b_1                14     22.378
 ==========================================  =====  ==========
 
-The area of wddl_and2_1 is the figure ``wddl_and2_1.area_um2`` of ``signoff run signoff/wddl.toml``. The kit's figure is the sum of the two cells' SIZE in the platform's merged LEF. The stretch row ``wddl_and2_1_area_target`` is missed by 12 sites and stands in ``signoff/pending``. ``signoff run`` judges that row on the bounding box of the GDS, which takes in the nwell overhang and the rails below and above the cell box, so it reads higher than the kit's cell boxes that the row compares with.
+The area of each cell is its figure ``CELL.area_um2`` of ``signoff run signoff/wddl.toml``. The kit's figure is the sum of the two cells' SIZE in the platform's merged LEF. The stretch row ``wddl_and2_1_area_target`` is missed by 12 sites, and ``wddl_pre_1_area_target``, which compares with two of the kit's and2b_1, by 8 sites. Both stand in ``signoff/pending``. ``signoff run`` judges that row on the bounding box of the GDS, which takes in the nwell overhang and the rails below and above the cell box, so it reads higher than the kit's cell boxes that the row compares with.

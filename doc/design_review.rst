@@ -286,13 +286,17 @@ numbers in this document follow the current Order of work.
      - blocks the mission
      - A's charge is printed apart as ``a_change_fj``, and the cell draws the
        same from VPWR and PRE on a repeat and on a change
-     - plan step 3
+     - ``tests/test_balance.py`` (the precharge sequence and the static
+       pair's charge against C V^2) and ``[[bench]] wddl_pre_1_balance``,
+       whose rows pass at tt and ss
    * - R31
      - wddl_ao22_1 as XOR and as MUX2 was printed but judged by no row
      - breaks a requirement
      - a cell used several ways is judged on the worst of its runs, and the
        XOR and MUX2 runs cover every ordered pair
-     - plan step 3
+     - ``tests/test_balance.py`` (the uses' wiring, the worst over uses in
+       either order, and a stand-in run through every use). wddl_ao22_1's
+       bench follows in plan step 3
    * - R32
      - the tolerance cases left out NSD inside its limit and the skew, and a
        bench that judged limits would void its own figures

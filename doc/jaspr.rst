@@ -52,7 +52,7 @@ are then the worst over the uses, and the energies those of the cell's own
 complementary assignments. Each use's figures follow under its name, as
 ``complementary_ned_pct``, ``xor_ned_pct`` and ``mux2_ned_pct``.
 
-Under ``signoff run`` the bench is ``[[bench]] wddl_and2_1_balance`` of
+Under ``signoff run`` each cell's bench is its ``[[bench]] CELL_balance`` of
 ``signoff/wddl.toml``. It then takes the netlist, header, corner and run folder
 that signoff hands it in ``SIGNOFF_NETLIST``, ``SIGNOFF_HEADER``,
 ``SIGNOFF_CORNER``, ``SIGNOFF_VDD``, ``SIGNOFF_TEMP`` and ``SIGNOFF_DIR``, and

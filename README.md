@@ -2,7 +2,7 @@
 
 JASPR is a quality kit for standard-cell libraries whose cells carry true and false output pairs. It is proven on its own wave dynamic differential logic (WDDL) library for SKY130, drawn on the row template of sky130_fd_sc_hs so that its cells abut the kit's cells and route in the sky130hs platform of OpenROAD-flow-scripts.
 
-The library holds one cell so far, wddl_and2_1. What the plan holds and is not built yet is listed in `signoff/pending`.
+The library holds two cells so far, wddl_and2_1 and wddl_pre_1. What the plan holds and is not built yet is listed in `signoff/pending`.
 
 ## Setting up a machine
 
@@ -42,7 +42,7 @@ The project needs these on PATH, with `PDK_ROOT` pointing at the process kits (s
 
 ## Benches
 
-`jaspr bench balance CELL` runs the charge-balance bench on a cell. Under `signoff run` it is the bench `wddl_and2_1_balance`, whose figures the locked rows judge at tt and ss. `make compare` runs it on wddl_and2_1 and on the kit's and2_1 and or2_1 and writes `benches/compare.txt`. `make route` places and routes sixteen wddl_and2_1 with the platform's taps and power grid and writes `benches/route/report.txt`.
+`jaspr bench balance CELL` runs the charge-balance bench on a cell. Under `signoff run` it is the bench `CELL_balance` of each cell, whose figures the locked rows judge at tt and ss. `make compare` runs it on every cell of the library and on the kit's matching cells and writes `benches/compare.txt`. `make -C benches/study pins` measures the pin capacitance of every cell at tt and ss. `make route` places and routes sixteen wddl_and2_1 with the platform's taps and power grid and writes `benches/route/report.txt`.
 
 ## Documents
 
