@@ -317,7 +317,7 @@ tt       0.85%  0.41%  79.8        7.24        119.4, 117.8   184.3, 185.0   1.3
 ss       0.95%  0.46%  63.3        5.55        176.0, 173.8   281.9, 282.7   1.2%, 0.3%
 =======  =====  =====  ==========  ==========  =============  =============  ============
 
-The balance and skew rows pass at both corners. Both rails have the same topology, so their delays differ only by the load and wiring. At the bench load the rising delays are 1.36 and 1.31 times sky130_fd_sc_hs__and2_1's 87.5 ps and 133.9 ps at tt and ss, past the 1.2 that the design allows. At 10 fF they are 145.2 and 211.4 ps, 1.19 and 1.18 times and2_1's, from ``make compare`` (``benches/compare.txt``). The schematic reads 92.6 ps at tt. In a copy of the extracted netlist at tt, removing enable's wiring brought X_T's rise to 104.5 ps, removing nt's and nf's to 107.4 ps and removing PRE's to 113.6 ps, so a floorplan with shorter enable, nt and nf wiring is needed. The miss stands in ``signoff/pending`` as ``plan:figure:wddl_pre_1_drive``.
+The balance and skew rows pass at both corners. Both rails have the same topology, so their delays differ only by the load and wiring. At the bench load the rising delays are 1.36 and 1.31 times sky130_fd_sc_hs__and2_1's 87.5 ps and 133.9 ps at tt and ss, past the 1.2 that the design allows. At 10 fF they are 145.2 and 211.4 ps, 1.19 and 1.18 times and2_1's, from ``make compare`` (``benches/compare.txt``). The schematic reads 92.6 ps at tt. In a copy of the extracted netlist at tt, removing enable's wiring brought X_T's rise to 104.5 ps, removing nt's and nf's to 107.4 ps and removing PRE's to 113.6 ps, so a floorplan with shorter enable, nt and nf wiring is needed. A 20-site layout with the output stage four columns further left read 118.8 and 116.6 ps at tt and 175.1 and 172.0 ps at ss, and NED rose to 1.67% and 1.83%, since nf's met1 came out longer than nt's. It is not kept. The precharge inverter still stood at the left edge there, and its pfet on the stacks' p strip beside the enable gates is the next floorplan to try. The miss stands in ``signoff/pending`` as ``plan:figure:wddl_pre_1_drive``.
 
 Pin capacitance
 ~~~~~~~~~~~~~~~

@@ -373,3 +373,20 @@ Work on the cells found the following, each with the run that shows it.
      - a copy of the bench's tt deck for the extracted cell with measures of
        nt added, not kept
      - recorded in Cells, section wddl_and2_1
+   * - C4
+     - wddl_ao22_1's first balanced schematic, an AOI22 and an OAI22 with
+       pass pfets that set the series nodes s1, s2 and nm from their output
+       node in every precharge, has no memory but reads NED 18.3% and NSD
+       5.2% at tt, and 18.8% and 5.3% at ss, the worst of its uses. Its
+       complementary, XOR and MUX2 uses read NED 18.3%, 12.8% and 16.2% at
+       tt. Between 1.5 and 3 internal nodes swing with the data.
+       s1 and s2 swing on a single input and can be paired with a node of
+       the other rail that swings on its complement. The AOI22 pull-up node
+       and the OAI22 pull-down node swing on two inputs, and a reset that
+       pairs them fights the output node, since each rail has two branches.
+     - ``jaspr bench balance wddl_ao22_1 --netlist`` at tt and ss on the
+       netlist that ``cells/schematic/netlist.py wddl_ao22_1 wddl_and2_1``
+       writes from the study module in ``cells/schematic/wddl.py``, 29
+       devices
+     - wddl_ao22_1 and wddl_ao32_1 stay in ``signoff/pending`` until a
+       topology meets the rows on the schematic

@@ -304,6 +304,15 @@ def supply(ports, node):
     return {port: node if port in ("VPWR", "VPB") else "0" for port in ports if port in ("VPWR", "VPB", "VGND", "VNB")}
 
 
+def supply_record(cycle, period, lines):
+    record = {"cycle": cycle.index}
+    if cycle.measured:
+        start, name = cycle.index * period, f"q_supply_{cycle.index}"
+        record["supply"] = name
+        lines.append(f"meas tran {name} integ i(vdut) from={start:.4f}n to={start + period:.4f}n")
+    return record
+
+
 def measures(setup, cycles, corner):
     """The meas lines and, per cycle, the names that the figures read."""
     if setup.mode == "precharge":
@@ -314,10 +323,7 @@ def measures(setup, cycles, corner):
     for cycle in cycles:
         start, i = cycle.index * period, cycle.index
         evaluate_end = start + (phase if setup.mode == "pairs" else period)
-        record = {"cycle": i}
-        if cycle.measured:
-            record["supply"] = f"q_supply_{i}"
-            lines.append(f"meas tran q_supply_{i} integ i(vdut) from={start:.4f}n to={start + period:.4f}n")
+        record = supply_record(cycle, period, lines)
         if warm_up(cycle, cycles):
             names.append(record)
             continue
@@ -369,10 +375,7 @@ def precharge_measures(setup, cycles, corner):
     lines, names = [], []
     for cycle in cycles:
         start, i = cycle.index * period, cycle.index
-        record = {"cycle": i}
-        if cycle.measured:
-            record["supply"] = f"q_supply_{i}"
-            lines.append(f"meas tran q_supply_{i} integ i(vdut) from={start:.4f}n to={start + period:.4f}n")
+        record = supply_record(cycle, period, lines)
         if warm_up(cycle, cycles):
             names.append(record)
             continue

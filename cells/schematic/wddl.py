@@ -76,9 +76,9 @@ class wddl_pre_1:
     pre_p = pfet(1.12)(d=enable, g=PRE, s=VPWR, b=VPB)
 
     # true rail nand2
-    # The A nfet is at the bottom, so the stack's node st is already low when enable rises on a
+    # the A nfet is at the bottom, so the stack's node st is already low when enable rises on a
     # rail whose A is 1. reset_t empties st in every precharge, so that the rail whose A is 0
-    # charges st in every evaluate whatever A was before.
+    # charges st in every evaluate whatever A was before
     nand_t_enable = nfet(0.90)(d=nt, g=enable, s=st, b=VNB)
     nand_t_a = nfet(0.90)(d=st, g=A_T, s=VGND, b=VNB)
     nand_t_pa = pfet(0.42)(d=nt, g=A_T, s=VPWR, b=VPB)
@@ -104,4 +104,59 @@ class wddl_pre_1:
     dummy_nx = nfet(0.72)(d=X_T, g=VGND, s=X_F, b=VNB)
 
 
-CELLS = {"wddl_and2_1": wddl_and2_1, "wddl_pre_1": wddl_pre_1}
+# a study, not yet a library cell: its balance bench reads NED 18% at tt, for the reasons in
+# Design review, section Findings of the cell work, row C4
+@h.module
+class wddl_ao22_1:
+    A1_T, A1_F, A2_T, A2_F, B1_T, B1_F, B2_T, B2_F = h.Inputs(8)
+    X_T, X_F = h.Outputs(2)
+    VGND, VNB, VPB, VPWR = h.Inouts(4)
+
+    nt, s1, s2, pm, nf, q1, q2, nm = h.Signals(8)
+
+    # true rail aoi22
+    aoi_na1 = nfet(0.84)(d=nt, g=A1_T, s=s1, b=VNB)
+    aoi_na2 = nfet(0.84)(d=s1, g=A2_T, s=VGND, b=VNB)
+    aoi_nb1 = nfet(0.84)(d=nt, g=B1_T, s=s2, b=VNB)
+    aoi_nb2 = nfet(0.84)(d=s2, g=B2_T, s=VGND, b=VNB)
+    aoi_pb1 = pfet(0.84)(d=pm, g=B1_T, s=VPWR, b=VPB)
+    aoi_pb2 = pfet(0.84)(d=pm, g=B2_T, s=VPWR, b=VPB)
+    aoi_pa1 = pfet(0.84)(d=nt, g=A1_T, s=pm, b=VPB)
+    aoi_pa2 = pfet(0.84)(d=nt, g=A2_T, s=pm, b=VPB)
+
+    # false rail oai22
+    oai_pa2 = pfet(0.84)(d=q1, g=A2_F, s=VPWR, b=VPB)
+    oai_pa1 = pfet(0.84)(d=nf, g=A1_F, s=q1, b=VPB)
+    oai_pb2 = pfet(0.84)(d=q2, g=B2_F, s=VPWR, b=VPB)
+    oai_pb1 = pfet(0.84)(d=nf, g=B1_F, s=q2, b=VPB)
+    oai_na1 = nfet(0.84)(d=nf, g=A1_F, s=nm, b=VNB)
+    oai_na2 = nfet(0.84)(d=nf, g=A2_F, s=nm, b=VNB)
+    oai_nb1 = nfet(0.84)(d=nm, g=B1_F, s=VGND, b=VNB)
+    oai_nb2 = nfet(0.84)(d=nm, g=B2_F, s=VGND, b=VNB)
+
+    # series node set and swing
+    # the pass pfets recharge s1, s2 and nm from their output node in every
+    # precharge. oai_reset empties q1 into nm when A2 is 0, which nm allows
+    # only while the b stack is open, since nf is then held high by q2
+    aoi_pass_a = pfet(0.55)(d=nt, g=A1_F, s=s1, b=VPB)
+    aoi_pass_b = pfet(0.55)(d=nt, g=B1_F, s=s2, b=VPB)
+    oai_pass = pfet(0.55)(d=nf, g=A1_T, s=nm, b=VPB)
+    oai_reset = nfet(0.42)(d=q1, g=A2_F, s=nm, b=VNB)
+
+    # output inverters
+    inv_nt = nfet(0.72)(d=X_T, g=nt, s=VGND, b=VNB)
+    inv_pt = pfet(0.755)(d=X_T, g=nt, s=VPWR, b=VPB)
+    inv_pt2 = pfet(0.755)(d=X_T, g=nt, s=VPWR, b=VPB)
+    inv_nf = nfet(0.72)(d=X_F, g=nf, s=VGND, b=VNB)
+    inv_pf = pfet(0.755)(d=X_F, g=nf, s=VPWR, b=VPB)
+    inv_pf2 = pfet(0.755)(d=X_F, g=nf, s=VPWR, b=VPB)
+
+    # layout dummy between the output drains
+    dummy_nx = nfet(0.72)(d=X_T, g=VGND, s=X_F, b=VNB)
+
+    # pin matching
+    dummy_pb1 = pfet(0.55)(d=VPWR, g=B1_T, s=VPWR, b=VPB)
+    dummy_na2 = nfet(0.42)(d=VGND, g=A2_T, s=VGND, b=VNB)
+
+
+CELLS = {"wddl_and2_1": wddl_and2_1, "wddl_ao22_1": wddl_ao22_1, "wddl_pre_1": wddl_pre_1}
