@@ -384,6 +384,13 @@ Work on the cells found the following, each with the run that shows it.
        the other rail that swings on its complement. The AOI22 pull-up node
        and the OAI22 pull-down node swing on two inputs, and a reset that
        pairs them fights the output node, since each rail has two branches.
+       By a count of the nodes that swing in each of the 16 assignments,
+       not simulated, s1 pairs with q1 emptied
+       into nm when A2 is 0 together with a dummy node emptied into nt when
+       A2 is 0, and s2 likewise with the OAI22 pull-down built a second time
+       in the other order. The pull-up and pull-down nodes of both orders
+       then still leave the assignment with every pair at 1 short of two
+       events.
      - ``jaspr bench balance wddl_ao22_1 --netlist`` at tt and ss on the
        netlist that ``cells/schematic/netlist.py wddl_ao22_1 wddl_and2_1``
        writes from the study module in ``cells/schematic/wddl.py``, 29
