@@ -115,13 +115,11 @@ def bench_balance(arguments):
     netlists |= kit_netlists(list(dict.fromkeys(kit_cells)), arguments)
 
     if arguments.pair:
-        setup = balance.pair_setup(arguments.cell, arguments.pair, arguments.swap, netlists)
+        setups = [balance.pair_setup(arguments.cell, arguments.pair, arguments.swap, netlists)]
     elif arguments.single:
-        setup = balance.single_setup(arguments.cell, netlists)
+        setups = [balance.single_setup(arguments.cell, netlists)]
     else:
         setups = balance.wddl_setups(arguments.cell, netlists[arguments.cell])
-    if arguments.pair or arguments.single:
-        setups = [setup]
     for each in setups:
         each.load_ff = arguments.load_ff or 0.0
 
