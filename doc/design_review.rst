@@ -390,7 +390,10 @@ Work on the cells found the following, each with the run that shows it.
        A2 is 0, and s2 likewise with the OAI22 pull-down built a second time
        in the other order. The pull-up and pull-down nodes of both orders
        then still leave the assignment with every pair at 1 short of two
-       events.
+       events. Pairing those nodes too, by a reset path through two nfets
+       with a pass pfet on its inner node, comes to about 50 devices, far
+       past what 28 sites hold, so the AO cells need another way to
+       balance.
      - ``jaspr bench balance wddl_ao22_1 --netlist`` at tt and ss on the
        netlist that ``cells/schematic/netlist.py wddl_ao22_1 wddl_and2_1``
        writes from the study module in ``cells/schematic/wddl.py``, 29
