@@ -259,12 +259,12 @@ Pins
      - x 5.52, y 1.210 to 1.750
    * - X_T
      - output
-     - li1 bar on track 17
-     - x 8.40, y 0.620 to 1.750
+     - li1 bar on track 15
+     - x 7.44, y 0.620 to 1.750
    * - X_F
      - output
-     - li1 bar on track 18
-     - x 8.88, y 0.620 to 1.750
+     - li1 bar on track 16
+     - x 7.92, y 0.620 to 1.750
 
 VGND, VNB, VPB and VPWR are as in wddl_and2_1.
 
@@ -282,7 +282,7 @@ Devices
 device            type   W      drain, gate, source  role
 ================  =====  =====  ===================  ===============================
 pre_n             nfet   0.74   enable, PRE, VGND    precharge inverter
-pre_p             pfet   1.12   enable, PRE, VPWR    precharge inverter
+pre_p, pre_p2     pfet   1.12   enable, PRE, VPWR    precharge inverter, two fingers
 nand_t_enable     nfet   0.90   nt, enable, st       true NAND2, top
 nand_t_a          nfet   0.90   st, A_T, VGND        true NAND2, bottom
 nand_t_pa         pfet   0.42   nt, A_T, VPWR        true NAND2 pull-up
@@ -302,7 +302,7 @@ dummy_nx          nfet   0.72   X_T, VGND, X_F       between the output drains
 Layout
 ~~~~~~
 
-The cell is 22 sites wide, 10.56 by 3.33 um. The precharge inverter stands at the left edge, then the two NAND2 stacks mirrored about column 15 with pair A in the band between them, and the output stage of wddl_and2_1 at the same columns as there. nt reaches its inverter over met1 on the track at 0.925 and nf on the track at 2.035. PRE reaches the precharge inverter and reset_f by a poly lane above the p strips.
+The cell is 20 sites wide, 9.60 by 3.33 um. pre_n and reset_t share a VGND node at the left edge. The two NAND2 stacks are mirrored about column 15 with pair A in the band between them. The two pre_p fingers stand on a tall p strip joined to the stacks' p strip at the VPWR node of column 10, and their shared drain at column 8 is three columns from the enable gate of the true stack. A poly contact below that drain feeds the true stack's enable gate, and a poly lane above the stacks' p strip carries enable on to the false stack. reset_f shares the output stage's n diffusion through an ungated piece at column 26. The output stage of wddl_and2_1 follows the stacks, with its X_T and X_F bars on tracks 15 and 16. nt reaches its inverter over met1 on the track at 0.925, and nf over met1 on the track at 2.035. PRE comes from its pin on track 11 and reaches pre_n, reset_t and the pre_p gates by a poly lane above the p strips.
 
 Balance and drive
 ~~~~~~~~~~~~~~~~~
@@ -313,24 +313,51 @@ The figures come from ``jaspr bench balance wddl_pre_1`` on the extracted cell a
 corner   NED    NSD    energy      A change    rise X_T,      fall X_T,      skew rise,
                        (fJ)        (fJ)        X_F (ps)       X_F (ps)       fall
 =======  =====  =====  ==========  ==========  =============  =============  ============
-tt       0.85%  0.41%  79.8        7.24        119.4, 117.8   184.3, 185.0   1.3%, 0.4%
-ss       0.95%  0.46%  63.3        5.55        176.0, 173.8   281.9, 282.7   1.2%, 0.3%
+tt       0.60%  0.29%  85.9        7.23        99.0, 97.9     188.2, 189.8   1.2%, 0.8%
+ss       0.69%  0.33%  68.0        5.55        147.8, 146.3   288.4, 290.4   1.0%, 0.7%
 =======  =====  =====  ==========  ==========  =============  =============  ============
 
-The balance and skew rows pass at both corners. Both rails have the same topology, so their delays differ only by the load and wiring. At the bench load the rising delays are 1.36 and 1.31 times sky130_fd_sc_hs__and2_1's 87.5 ps and 133.9 ps at tt and ss, past the 1.2 that the design allows. At 10 fF they are 145.2 and 211.4 ps, 1.19 and 1.18 times and2_1's, from ``make compare`` (``benches/compare.txt``). The schematic reads 92.6 ps at tt. In a copy of the extracted netlist at tt, removing enable's wiring brought X_T's rise to 104.5 ps, removing nt's and nf's to 107.4 ps and removing PRE's to 113.6 ps, so a floorplan with shorter enable, nt and nf wiring is needed. A 20-site layout with the output stage four columns further left read 118.8 and 116.6 ps at tt and 175.1 and 172.0 ps at ss, and NED rose to 1.67% and 1.83%, since nf's met1 came out longer than nt's. It is not kept. The precharge inverter still stood at the left edge there, and its pfet on the stacks' p strip beside the enable gates is the next floorplan to try. The miss stands in ``signoff/pending`` as ``plan:figure:wddl_pre_1_drive``.
+The balance and skew rows pass at both corners. At the bench load the rising delays are 1.13 and 1.10 times sky130_fd_sc_hs__and2_1's 87.5 ps and 133.9 ps at tt and ss, inside the 1.2 that the design allows. At 10 fF they are 124.7 and 125.1 ps at tt and 183.0 and 183.7 ps at ss, 1.02 times and2_1's 122.1 ps and 179.7 ps, from ``make compare`` (``benches/compare.txt``). The schematic reads 80.5 ps at tt.
+
+The rising delay is set by enable, which pre_p pulls up against four gates, the inverter's drains and the wiring. In a copy of the extracted 22-site netlist, doubling pre_p brought X_T's rise from 119.4 to 99.6 ps at tt, while enable nfets of 1.2 um moved it by less than 1 ps. The second finger raises PRE's pin capacitance by about a quarter and adds 5 fJ of input charge to each cycle. The layouts tried with both fingers read as follows at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 64 20 16
+
+   * - layout
+     - rise X_T, X_F (ps)
+     - NED
+   * - one pre_p finger at each end of the stacks' p strip, enable fed at both ends
+     - 103.4, 101.8
+     - 1.03%
+   * - both fingers on one drain beside the true stack
+     - 99.6, 97.2
+     - 1.89%
+   * - the same with a matching enable contact beside nf
+     - 101.1, 99.6
+     - 0.95%
+   * - nt and nf fed across the enable gates, PRE on track 11, no matching contact
+     - 99.0, 97.2
+     - 1.22%
+   * - the same with nf's met1 run on to column 14
+     - 99.0, 97.9
+     - 0.60%
+
+The cell keeps the last. With one drain beside the true stack, enable's feed couples to nt about 0.04 fF more than to nf. In a copy of the netlist, setting that coupling equal to nf's brought NED from 1.89% to 0.94%. The longer nf met1 restores the balance without loading enable, and it brings X_F's rise closer to X_T's.
 
 Pin capacitance
 ~~~~~~~~~~~~~~~
 
-``benches/study/pin_capacitance.py`` on the extracted cell, with every other pin, supply and well at 0 V. PRE reads 3856 aF at tt and 3810 aF at ss.
+``benches/study/pin_capacitance.py`` on the extracted cell, with every other pin, supply and well at 0 V. PRE reads 4809 aF at tt and 4740 aF at ss.
 
 ====  ========  ==========  ==========  ==========
 pair  corner    true (aF)   false (aF)  difference
 ====  ========  ==========  ==========  ==========
-A     tt        1392        1387        0.4%
-X     tt        2164        2134        1.4%
-A     ss        1370        1362        0.6%
-X     ss        2403        2402        0.1%
+A     tt        1395        1399        0.3%
+X     tt        2165        2138        1.3%
+A     ss        1371        1374        0.3%
+X     ss        2403        2406        0.1%
 ====  ========  ==========  ==========  ==========
 
 Beside the kit's cells
@@ -362,8 +389,8 @@ cell                                        sites  area (um2)
 ==========================================  =====  ==========
 wddl_and2_1                                 22     35.165
 sky130_fd_sc_hs__and2_1 plus or2_1          10     15.984
-wddl_pre_1                                  22     35.165
+wddl_pre_1                                  20     31.968
 two sky130_fd_sc_hs__and2b_1                14     22.378
 ==========================================  =====  ==========
 
-The area of each cell is its figure ``CELL.area_um2`` of ``signoff run signoff/wddl.toml``. The kit's figure is the sum of the two cells' SIZE in the platform's merged LEF. The stretch row ``wddl_and2_1_area_target`` is missed by 12 sites, and ``wddl_pre_1_area_target``, which compares with two of the kit's and2b_1, by 8 sites. Both stand in ``signoff/pending``. ``signoff run`` judges that row on the bounding box of the GDS, which takes in the nwell overhang and the rails below and above the cell box, so it reads higher than the kit's cell boxes that the row compares with.
+The area of each cell is its figure ``CELL.area_um2`` of ``signoff run signoff/wddl.toml``. The kit's figure is the sum of the two cells' SIZE in the platform's merged LEF. The stretch row ``wddl_and2_1_area_target`` is missed by 12 sites, and ``wddl_pre_1_area_target``, which compares with two of the kit's and2b_1, by 6 sites. Both stand in ``signoff/pending``. ``signoff run`` judges that row on the bounding box of the GDS, which takes in the nwell overhang and the rails below and above the cell box, so it reads higher than the kit's cell boxes that the row compares with.

@@ -75,6 +75,9 @@ class wddl_pre_1:
     pre_n = nfet(0.74)(d=enable, g=PRE, s=VGND, b=VNB)
     pre_p = pfet(1.12)(d=enable, g=PRE, s=VPWR, b=VPB)
 
+    # pre_p's second finger
+    pre_p2 = pfet(1.12)(d=enable, g=PRE, s=VPWR, b=VPB)
+
     # true rail nand2
     # the A nfet is at the bottom, so the stack's node st is already low when enable rises on a
     # rail whose A is 1. reset_t empties st in every precharge, so that the rail whose A is 0
