@@ -14,7 +14,7 @@ Findings
 The last column names a pytest file with the tests that apply, or a drawn check
 of ``signoff run signoff/wddl.toml`` by its name alone. The drawn checks drc,
 abutment (against sky130_fd_sc_hs__nand2_1, dfxtp_1 and fill_1), lvs, pex, lef,
-original and rebuilt run on wddl_and2_1.
+original and rebuilt run on wddl_and2_1 and wddl_pre_1.
 
 .. list-table::
    :header-rows: 1
