@@ -400,3 +400,16 @@ Work on the cells found the following, each with the run that shows it.
        devices
      - wddl_ao22_1 and wddl_ao32_1 stay in ``signoff/pending`` until a
        topology meets the rows on the schematic
+   * - C5
+     - wddl_ao32_1's study schematic of 41 devices sets every internal node
+       in every precharge and reads NED 12.2% and NSD 4.0% at tt. The cycles
+       with A at 111 and B not at 11 carry the OAI32 pull-down node nd of
+       about 10.6 fJ against 3.3 fJ for the node sz that stands in for it,
+       and the AOI32 pull-up node swings part way in the seven cycles with B
+       at 11 and A not at 111. nfets gated by X_T empty the true series
+       nodes in every cycle where X is 1, since nt falling through one
+       stack drags part of the other.
+     - ``jaspr bench balance wddl_ao32_1 --netlist`` at tt on the netlist
+       that ``cells/schematic/netlist.py wddl_ao32_1 wddl_and2_1`` writes
+       from the study module in ``cells/schematic/wddl.py``
+     - as for C4

@@ -162,4 +162,77 @@ class wddl_ao22_1:
     dummy_na2 = nfet(0.42)(d=VGND, g=A2_T, s=VGND, b=VNB)
 
 
-CELLS = {"wddl_and2_1": wddl_and2_1, "wddl_ao22_1": wddl_ao22_1, "wddl_pre_1": wddl_pre_1}
+# a study, not yet a library cell: its balance bench reads NED 12% at tt, for the reasons in
+# Design review, section Findings of the cell work, row C5
+@h.module
+class wddl_ao32_1:
+    A1_T, A1_F, A2_T, A2_F, A3_T, A3_F, B1_T, B1_F, B2_T, B2_F = h.Inputs(10)
+    X_T, X_F = h.Outputs(2)
+    VGND, VNB, VPB, VPWR = h.Inouts(4)
+
+    nt, sa1, sa2, sb, sz, pu, nf, nd, pa1, pa2, pb = h.Signals(11)
+
+    # true rail aoi32
+    aoi_na1 = nfet(0.85)(d=nt, g=A1_T, s=sa1, b=VNB)
+    aoi_na2 = nfet(0.95)(d=sa1, g=A2_T, s=sa2, b=VNB)
+    aoi_na3 = nfet(1.00)(d=sa2, g=A3_T, s=VGND, b=VNB)
+    aoi_nb1 = nfet(0.95)(d=nt, g=B1_T, s=sb, b=VNB)
+    aoi_nb2 = nfet(0.95)(d=sb, g=B2_T, s=VGND, b=VNB)
+    aoi_pb1 = pfet(0.72)(d=pu, g=B1_T, s=VPWR, b=VPB)
+    aoi_pb2 = pfet(0.72)(d=pu, g=B2_T, s=VPWR, b=VPB)
+    aoi_pa1 = pfet(0.50)(d=nt, g=A1_T, s=pu, b=VPB)
+    aoi_pa2 = pfet(0.62)(d=nt, g=A2_T, s=pu, b=VPB)
+    aoi_pa3 = pfet(0.77)(d=nt, g=A3_T, s=pu, b=VPB)
+
+    # false rail oai32
+    oai_na1 = nfet(0.80)(d=nf, g=A1_F, s=nd, b=VNB)
+    oai_na2 = nfet(0.80)(d=nf, g=A2_F, s=nd, b=VNB)
+    oai_na3 = nfet(0.80)(d=nf, g=A3_F, s=nd, b=VNB)
+    oai_nb1 = nfet(0.90)(d=nd, g=B1_F, s=VGND, b=VNB)
+    oai_nb2 = nfet(0.90)(d=nd, g=B2_F, s=VGND, b=VNB)
+    oai_pa3 = pfet(0.75)(d=pa1, g=A3_F, s=VPWR, b=VPB)
+    oai_pa2 = pfet(0.55)(d=pa2, g=A2_F, s=pa1, b=VPB)
+    oai_pa1 = pfet(0.75)(d=nf, g=A1_F, s=pa2, b=VPB)
+    oai_pb2 = pfet(0.65)(d=pb, g=B2_F, s=VPWR, b=VPB)
+    oai_pb1 = pfet(0.65)(d=nf, g=B1_F, s=pb, b=VPB)
+
+    # series node set
+    aoi_pass_a1 = pfet(0.42)(d=nt, g=A1_F, s=sa1, b=VPB)
+    aoi_pass_a2 = pfet(0.42)(d=sa1, g=A2_F, s=sa2, b=VPB)
+    aoi_pass_b1 = pfet(0.42)(d=nt, g=B1_F, s=sb, b=VPB)
+    oai_pass = pfet(0.42)(d=nf, g=A1_T, s=nd, b=VPB)
+
+    # series node swing
+    # the resets empty pa1, pa2 and pb into nf rather than VGND, since pb's chain
+    # holds nf high whenever B is 1 and a reset to VGND would then fight it
+    oai_reset_a3 = nfet(0.42)(d=nf, g=A3_F, s=pa1, b=VNB)
+    oai_reset_a2 = nfet(0.42)(d=nf, g=A2_F, s=pa2, b=VNB)
+    oai_reset_b2 = nfet(0.42)(d=nf, g=B2_F, s=pb, b=VNB)
+    oai_pass_a2 = nfet(0.42)(d=pa2, g=A2_T, s=pa1, b=VNB)
+
+    # nt falling through one stack drags part of the other, so the drains
+    # gated by X_T empty every true series node in every cycle where X is 1
+    aoi_drain_a1 = nfet(0.42)(d=sa1, g=X_T, s=VGND, b=VNB)
+    aoi_drain_a2 = nfet(0.42)(d=sa2, g=X_T, s=VGND, b=VNB)
+    aoi_drain_b1 = nfet(0.42)(d=sb, g=X_T, s=VGND, b=VNB)
+
+    # sz falls when B is 1 in place of nd, which falls in every cycle where B is 0
+    aoi_hold_b = pfet(0.42)(d=sz, g=B1_T, s=VPWR, b=VPB)
+    aoi_tap_b = nfet(0.42)(d=sz, g=B1_T, s=sb, b=VNB)
+
+    # output inverters
+    inv_nt = nfet(0.72)(d=X_T, g=nt, s=VGND, b=VNB)
+    inv_pt = pfet(0.755)(d=X_T, g=nt, s=VPWR, b=VPB)
+    inv_pt2 = pfet(0.755)(d=X_T, g=nt, s=VPWR, b=VPB)
+    inv_nf = nfet(0.72)(d=X_F, g=nf, s=VGND, b=VNB)
+    inv_pf = pfet(0.755)(d=X_F, g=nf, s=VPWR, b=VPB)
+    inv_pf2 = pfet(0.755)(d=X_F, g=nf, s=VPWR, b=VPB)
+
+    # layout dummy between the output drains
+    dummy_nx = nfet(0.72)(d=X_T, g=VGND, s=X_F, b=VNB)
+
+    # X_F gate load against the drains on X_T
+    dummy_xf = nfet(1.26)(d=VGND, g=X_F, s=VGND, b=VNB)
+
+
+CELLS = {"wddl_and2_1": wddl_and2_1, "wddl_ao22_1": wddl_ao22_1, "wddl_ao32_1": wddl_ao32_1, "wddl_pre_1": wddl_pre_1}
