@@ -402,14 +402,28 @@ Work on the cells found the following, each with the run that shows it.
        topology meets the rows on the schematic
    * - C5
      - wddl_ao32_1's study schematic of 41 devices sets every internal node
-       in every precharge and reads NED 12.2% and NSD 4.0% at tt. The cycles
+       in every precharge and reads NED 12.2% and NSD 4.0% at tt, 12.7% and
+       4.1% at ss. The cycles
        with A at 111 and B not at 11 carry the OAI32 pull-down node nd of
        about 10.6 fJ against 3.3 fJ for the node sz that stands in for it,
        and the AOI32 pull-up node swings part way in the seven cycles with B
        at 11 and A not at 111. nfets gated by X_T empty the true series
        nodes in every cycle where X is 1, since nt falling through one
        stack drags part of the other.
-     - ``jaspr bench balance wddl_ao32_1 --netlist`` at tt on the netlist
+     - ``jaspr bench balance wddl_ao32_1 --netlist`` at tt and ss on the netlist
        that ``cells/schematic/netlist.py wddl_ao32_1 wddl_and2_1`` writes
        from the study module in ``cells/schematic/wddl.py``
      - as for C4
+   * - C6
+     - ngspice stopped near 1.96 us with "Timestep too small" at a driver's
+       sense source in every five-pair run at ss, the kit's a32o_1 with
+       o32a_1 included, and the same inputs moved to the start of a short
+       transient ran clean. The default maximum step, the gear method, 100
+       iterations a time point and the deck without ngspice's hsa
+       compatibility mode stopped at the same time.
+     - the five-pair runs of ``jaspr bench balance`` at ss before the bench
+       cut its sequences
+     - the bench runs a sequence longer than 1 us as several transients cut
+       at warm-ups (Row template and rules, section Charge-balance benches),
+       and the runs at ss complete. wddl_ao22_1's study read the same figures
+       at ss cut and uncut

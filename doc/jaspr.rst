@@ -44,7 +44,8 @@ header with the kit's models for the corner. The kit's cells come from
 ``build/kit/``, where the bench extracts each one with Magic from the
 platform's GDS the first time it is needed. The deck, its log and
 ``results.json`` (every cycle's energy and every delay) go to
-``build/bench/balance/LABEL/CORNER/``.
+``build/bench/balance/LABEL/CORNER/``. A sequence that runs as several
+transients keeps each deck and log in a folder ``partN`` there.
 
 A cell with further uses, such as wddl_ao22_1 as XOR and MUX2, runs its decks
 side by side in run folders named after each use. The figures without a prefix

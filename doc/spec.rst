@@ -451,8 +451,10 @@ values of S, D0 and D1. One pair of drivers serves all the pins that a pair of
 the use drives.
 
 The energy figures come from the cycles of the order above, in which all
-inputs move together. The cycles with a late pair follow them in the same
-transient and serve the skew alone.
+inputs move together. The cycles with a late pair follow them and serve the
+skew alone. A sequence longer than 1 us runs as several transients, each cut
+where a warm-up cycle begins, because ngspice stopped near 1.96 us with a 5 ps
+maximum step on every cell of five pairs tried, the kit's own pair included.
 
 A delay runs from the 50% crossing of the latest input that moved before the
 output to the 50% crossing of the output, both at the cell's pins. Within one

@@ -21,6 +21,10 @@ EDGE_NS = 0.05
 START_NS = 0.1
 LATE_SHARE = 0.25
 SETTLE_SHARE = 0.1
+
+# ngspice stopped near 1.96 us with "Timestep too small" at a 5 ps maximum step, whatever the cell,
+# so a longer sequence runs as several transients cut at warm-ups
+MAX_TRANSIENT_NS = 1000.0
 DONE = "jaspr bench finished"
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -570,8 +574,19 @@ def energies(setup, cycles, names, values, vdd):
 
 
 def figures(setup, cycles, names, values, vdd):
-    settle(setup, cycles, names, values, vdd)
-    supply_fj, input_fj = energies(setup, cycles, names, values, vdd)
+    return summarize(setup, [(cycles, names, values)], vdd)
+
+
+def summarize(setup, parts, vdd):
+    """Figures over the transients of one use: [(cycles, measure names, measured values)]."""
+    supply_fj, input_fj, timed, changes = [], [], [], []
+    for cycles, names, values in parts:
+        settle(setup, cycles, names, values, vdd)
+        supply, charge = energies(setup, cycles, names, values, vdd)
+        supply_fj += supply
+        input_fj += charge
+        timed += delays(setup, cycles, names, values)
+        changes += [vdd * values[name] * 1e15 for record in names for name in record.get("change", {}).values()]
     total_fj = [a + b for a, b in zip(supply_fj, input_fj)]
     found = {
         "ned_supply_pct": ned_pct(supply_fj),
@@ -586,13 +601,10 @@ def figures(setup, cycles, names, values, vdd):
     found["input_energy_fj"] = sum(input_fj) / len(input_fj)
 
     if setup.mode == "precharge":
-        changes = [vdd * value * 1e15 for record in names for value in
-                   (values[name] for name in record.get("change", {}).values())]
         if not changes:
             raise BenchError(f"the sequence never changed {setup.inputs[0]}, so its charge is undefined")
         found[f"{setup.inputs[0].lower()}_change_fj"] = max(changes)
 
-    timed = delays(setup, cycles, names, values)
     if paired(setup):
         for edge in ("rise", "fall"):
             skews = []
@@ -679,14 +691,38 @@ def subckt_ports(path, cell):
     raise BenchError(f"{path} has no .subckt {cell}")
 
 
+def segments(cycles, period):
+    """The cycles cut at warm-ups into transients of at most MAX_TRANSIENT_NS, each numbered from 0."""
+    blocks = []
+    for cycle in cycles:
+        if warm_up(cycle, cycles):
+            blocks.append([])
+        blocks[-1].append(cycle)
+    parts = [[]]
+    for block in blocks:
+        if len(block) * period > MAX_TRANSIENT_NS:
+            raise BenchError(f"a sequence of {len(block)} cycles without a warm-up needs {len(block) * period:g} ns, "
+                             f"past the {MAX_TRANSIENT_NS:g} ns that one transient may take")
+        if (len(parts[-1]) + len(block)) * period > MAX_TRANSIENT_NS:
+            parts.append([])
+        parts[-1] += block
+    return [[Cycle(index, cycle.values, cycle.pattern, cycle.late, cycle.measured) for index, cycle in enumerate(part)]
+            for part in parts]
+
+
 def run(setup, corner, header, netlists, folder):
-    cycles = cycles_for(setup)
+    _, period, _ = timing(corner)
+    parts = segments(cycles_for(setup), period)
     load_ports = subckt_ports(netlists[library.LOAD_CELL], library.LOAD_CELL)
-    text, names = deck(setup, cycles, corner, header, netlists, load_ports)
-    log = ngspice(text, folder)
-    values = parse_log(log, wanted(names))
-    found, detail = figures(setup, cycles, names, values, corner.vdd)
-    detail["cycles"] = [{"index": c.index, "values": c.values, "pattern": c.pattern, "measured": c.measured} for c in cycles]
+    collected = []
+    for number, cycles in enumerate(parts):
+        text, names = deck(setup, cycles, corner, header, netlists, load_ports)
+        log = ngspice(text, folder if len(parts) == 1 else folder / f"part{number + 1}")
+        collected.append((cycles, names, parse_log(log, wanted(names))))
+    found, detail = summarize(setup, collected, corner.vdd)
+    detail["cycles"] = [{"part": number + 1, "index": c.index, "values": c.values, "pattern": c.pattern,
+                         "measured": c.measured} for number, part in enumerate(parts) for c in part]
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "results.json").write_text(json.dumps({"figures": found, **detail}, indent=1) + "\n")
     return found
 

@@ -289,6 +289,38 @@ def test_static_pair_changes_only_while_pre_is_high():
             assert phase + balance.START_NS + balance.EDGE_NS < into < period
 
 
+# transients
+
+def test_long_sequence_is_cut_at_warm_ups():
+    setup = balance.wddl_setup("wddl_ao32_1", CASES / "ports.spice")
+    cycles = balance.cycles_for(setup)
+    parts = balance.segments(cycles, 6.0)
+    assert len(parts) > 1
+    assert [cycle.values for part in parts for cycle in part] == [cycle.values for cycle in cycles]
+    for part in parts:
+        assert [cycle.index for cycle in part] == list(range(len(part)))
+        assert balance.warm_up(part[0], part)
+        assert len(part) * 6.0 <= balance.MAX_TRANSIENT_NS
+
+
+def test_short_sequence_stays_one_transient():
+    cycles = balance.cycles_for(and2())
+    assert len(balance.segments(cycles, 6.0)) == 1
+
+
+@pytest.mark.parametrize("period, parts", [(balance.MAX_TRANSIENT_NS / 10, 1), (balance.MAX_TRANSIENT_NS / 10 + 0.01, 2)])
+def test_cut_just_past_the_limit(period, parts):
+    cycles = [balance.Cycle(i, {"A": True, "B": True}, "together" if i < 5 else "A last", measured=i < 5)
+              for i in range(10)]
+    assert len(balance.segments(cycles, period)) == parts
+
+
+def test_block_longer_than_one_transient_fails():
+    cycles = [balance.Cycle(i, {"A": True, "B": True}) for i in range(11)]
+    with pytest.raises(balance.BenchError, match="11 cycles without a warm-up"):
+        balance.segments(cycles, balance.MAX_TRANSIENT_NS / 10)
+
+
 # uses of one cell
 
 def test_xor_use_swaps_the_rails_it_names():
