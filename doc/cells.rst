@@ -319,7 +319,7 @@ ss       0.69%  0.33%  68.0        5.55        147.8, 146.3   288.4, 290.4   1.0
 
 The balance and skew rows pass at both corners. At the bench load the rising delays are 1.13 and 1.10 times sky130_fd_sc_hs__and2_1's 87.5 ps and 133.9 ps at tt and ss, inside the 1.2 that the design allows. At 10 fF they are 124.7 and 125.1 ps at tt and 183.0 and 183.7 ps at ss, 1.02 times and2_1's 122.1 ps and 179.7 ps, from ``make compare`` (``benches/compare.txt``). The schematic reads 80.5 ps at tt.
 
-The rising delay is set by enable, which pre_p pulls up against four gates, the inverter's drains and the wiring. In a copy of the extracted 22-site netlist, doubling pre_p brought X_T's rise from 119.4 to 99.6 ps at tt, while enable nfets of 1.2 um moved it by less than 1 ps. The second finger raises PRE's pin capacitance by about a quarter and adds 5 fJ of input charge to each cycle. The layouts tried with both fingers read as follows at tt.
+The rising delay is set by enable, which pre_p pulls up against four gates, the inverter's drains and the wiring. In a copy of the extracted 22-site netlist, doubling pre_p brought X_T's rise from 119.4 to 99.6 ps at tt, while enable nfets of 1.2 um moved it by less than 1 ps. The second finger raises PRE's pin capacitance by about a quarter and adds 5 fJ of input charge to each cycle. With one finger, the first layout in 22 sites read 119.4 and 117.8 ps at tt, and a 20-site layout with the output stage beside the stacks 118.8 and 116.6 ps with NED 1.67%. The layouts tried with both fingers read as follows at tt, each from ``jaspr bench balance wddl_pre_1`` on its extracted netlist. Only the last layout is kept.
 
 .. list-table::
    :header-rows: 1
@@ -344,7 +344,7 @@ The rising delay is set by enable, which pre_p pulls up against four gates, the 
      - 99.0, 97.9
      - 0.60%
 
-The cell keeps the last. With one drain beside the true stack, enable's feed couples to nt about 0.04 fF more than to nf. In a copy of the netlist, setting that coupling equal to nf's brought NED from 1.89% to 0.94%. The longer nf met1 restores the balance without loading enable, and it brings X_F's rise closer to X_T's.
+With one drain beside the true stack, enable's feed couples to nt about 0.04 fF more than to nf. In a copy of the netlist, setting that coupling equal to nf's brought NED from 1.89% to 0.94%. The longer nf met1 restores the balance without loading enable, and it brings X_F's rise closer to X_T's.
 
 Pin capacitance
 ~~~~~~~~~~~~~~~
