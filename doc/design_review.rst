@@ -375,31 +375,29 @@ Work on the cells found the following, each with the run that shows it.
      - recorded in Cells, section wddl_and2_1
    * - C4
      - wddl_ao22_1's first balanced schematic, an AOI22 and an OAI22 with
-       pass pfets that set the series nodes s1, s2 and nm from their output
-       node in every precharge, has no memory but reads NED 18.3% and NSD
-       5.2% at tt, and 18.8% and 5.3% at ss, the worst of its uses. Its
-       complementary, XOR and MUX2 uses read NED 18.3%, 12.8% and 16.2% at
-       tt. Between 1.5 and 3 internal nodes swing with the data.
-       s1 and s2 swing on a single input and can be paired with a node of
-       the other rail that swings on its complement. The AOI22 pull-up node
-       and the OAI22 pull-down node swing on two inputs, and a reset that
-       pairs them fights the output node, since each rail has two branches.
-       By a count of the nodes that swing in each of the 16 assignments,
-       not simulated, s1 pairs with q1 emptied
-       into nm when A2 is 0 together with a dummy node emptied into nt when
-       A2 is 0, and s2 likewise with the OAI22 pull-down built a second time
-       in the other order. The pull-up and pull-down nodes of both orders
-       then still leave the assignment with every pair at 1 short of two
-       events. Pairing those nodes too, by a reset path through two nfets
-       with a pass pfet on its inner node, comes to about 50 devices, far
-       past what 28 sites hold, so the AO cells need another way to
-       balance.
+       pass pfets that set s1, s2 and nm from their output node in every
+       precharge, had no memory but read NED 18.3% and NSD 5.1% at tt, the
+       worst of its uses, and let VPWR reach VGND while A1 arrived late with
+       A2 at 1. A series node also follows nt whenever its top nfet is on,
+       so a dummy node paired with s1 by a count of events brought NED only
+       to 15.4%, and a fit of added loads left 13%. The present study module
+       of 34 devices joins each series node to its output node while the
+       input at its supply end is 0, so that s1 and q1, and s2 and q2, swing
+       in complementary cycles. A stack gated by B1_T and B2_T empties pm
+       and a stack gated by B1_F and B2_F holds nm high, so that one of the
+       two swings in every cycle. It reads NED 9.5% and NSD 2.2% at tt,
+       9.6% and 2.2% at ss, the complementary use being the worst (XOR
+       4.9%, MUX2 5.9% at tt). The inner node of the pm stack keeps charge
+       from one cycle to the next, the inner node of the nm stack swings
+       part way, and A2_F and B2_F carry one more gate than their true pins.
      - ``jaspr bench balance wddl_ao22_1 --netlist`` at tt and ss on the
        netlist that ``cells/schematic/netlist.py wddl_ao22_1 wddl_and2_1``
-       writes from the study module in ``cells/schematic/wddl.py``, 29
-       devices
+       writes from the study module in ``cells/schematic/wddl.py``. The
+       earlier variants and a check of the settled supply current in all
+       81 legal input states, which found only leakage in the present
+       module, ran from study scripts that are not kept
      - wddl_ao22_1 and wddl_ao32_1 stay in ``signoff/pending`` until a
-       topology meets the rows on the schematic
+       topology meets the rows on the schematic, within what 28 sites hold
    * - C5
      - wddl_ao32_1's study schematic of 41 devices sets every internal node
        in every precharge and reads NED 12.2% and NSD 4.0% at tt, 12.7% and

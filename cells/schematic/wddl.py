@@ -107,21 +107,21 @@ class wddl_pre_1:
     dummy_nx = nfet(0.72)(d=X_T, g=VGND, s=X_F, b=VNB)
 
 
-# a study, not yet a library cell: its balance bench reads NED 18% at tt, for the reasons in
-# Design review, section Findings of the cell work, row C4
+# a study, not yet a library cell: its balance bench reads NED 9.5% and NSD 2.2% at tt, for the
+# reasons in Design review, section Findings of the cell work, row C4
 @h.module
 class wddl_ao22_1:
     A1_T, A1_F, A2_T, A2_F, B1_T, B1_F, B2_T, B2_F = h.Inputs(8)
     X_T, X_F = h.Outputs(2)
     VGND, VNB, VPB, VPWR = h.Inouts(4)
 
-    nt, s1, s2, pm, nf, q1, q2, nm = h.Signals(8)
+    nt, s1, s2, pm, drain, nf, q1, q2, nm, hold = h.Signals(10)
 
     # true rail aoi22
-    aoi_na1 = nfet(0.84)(d=nt, g=A1_T, s=s1, b=VNB)
-    aoi_na2 = nfet(0.84)(d=s1, g=A2_T, s=VGND, b=VNB)
-    aoi_nb1 = nfet(0.84)(d=nt, g=B1_T, s=s2, b=VNB)
-    aoi_nb2 = nfet(0.84)(d=s2, g=B2_T, s=VGND, b=VNB)
+    aoi_na1 = nfet(0.95)(d=nt, g=A1_T, s=s1, b=VNB)
+    aoi_na2 = nfet(0.95)(d=s1, g=A2_T, s=VGND, b=VNB)
+    aoi_nb1 = nfet(0.95)(d=nt, g=B1_T, s=s2, b=VNB)
+    aoi_nb2 = nfet(0.95)(d=s2, g=B2_T, s=VGND, b=VNB)
     aoi_pb1 = pfet(0.84)(d=pm, g=B1_T, s=VPWR, b=VPB)
     aoi_pb2 = pfet(0.84)(d=pm, g=B2_T, s=VPWR, b=VPB)
     aoi_pa1 = pfet(0.84)(d=nt, g=A1_T, s=pm, b=VPB)
@@ -132,19 +132,30 @@ class wddl_ao22_1:
     oai_pa1 = pfet(0.84)(d=nf, g=A1_F, s=q1, b=VPB)
     oai_pb2 = pfet(0.84)(d=q2, g=B2_F, s=VPWR, b=VPB)
     oai_pb1 = pfet(0.84)(d=nf, g=B1_F, s=q2, b=VPB)
-    oai_na1 = nfet(0.84)(d=nf, g=A1_F, s=nm, b=VNB)
-    oai_na2 = nfet(0.84)(d=nf, g=A2_F, s=nm, b=VNB)
-    oai_nb1 = nfet(0.84)(d=nm, g=B1_F, s=VGND, b=VNB)
-    oai_nb2 = nfet(0.84)(d=nm, g=B2_F, s=VGND, b=VNB)
+    oai_na1 = nfet(1.00)(d=nf, g=A1_F, s=nm, b=VNB)
+    oai_na2 = nfet(1.00)(d=nf, g=A2_F, s=nm, b=VNB)
+    oai_nb1 = nfet(1.00)(d=nm, g=B1_F, s=VGND, b=VNB)
+    oai_nb2 = nfet(1.00)(d=nm, g=B2_F, s=VGND, b=VNB)
 
-    # series node set and swing
-    # the pass pfets recharge s1, s2 and nm from their output node in every
-    # precharge. oai_reset empties q1 into nm when A2 is 0, which nm allows
-    # only while the b stack is open, since nf is then held high by q2
-    aoi_pass_a = pfet(0.55)(d=nt, g=A1_F, s=s1, b=VPB)
-    aoi_pass_b = pfet(0.55)(d=nt, g=B1_F, s=s2, b=VPB)
-    oai_pass = pfet(0.55)(d=nf, g=A1_T, s=nm, b=VPB)
-    oai_reset = nfet(0.42)(d=q1, g=A2_F, s=nm, b=VNB)
+    # series nodes follow their output
+    # s1 and s2 join nt while the bottom input is 0, and q1 and q2 join nf while
+    # the false input at the supply end is 1. Each pair then swings in
+    # complementary cycles, and no device joins a node to VGND while it is held high
+    aoi_pass_a = pfet(0.42)(d=nt, g=A2_T, s=s1, b=VPB)
+    aoi_follow_a = nfet(0.42)(d=nt, g=A2_F, s=s1, b=VNB)
+    aoi_pass_b = pfet(0.42)(d=nt, g=B2_T, s=s2, b=VPB)
+    aoi_follow_b = nfet(0.42)(d=nt, g=B2_F, s=s2, b=VNB)
+    oai_reset_a = nfet(0.42)(d=q1, g=A2_F, s=nf, b=VNB)
+    oai_reset_b = nfet(0.42)(d=q2, g=B2_F, s=nf, b=VNB)
+
+    # pm and nm in complementary cycles
+    # pm falls and nm holds whenever B is 11, which covers the cycle with every
+    # pair at 1 where both would float. Both stacks are gated by the B inputs
+    # themselves, since nm also floats high while a B pair is late
+    aoi_drain_b1 = nfet(0.42)(d=pm, g=B1_T, s=drain, b=VNB)
+    aoi_drain_b2 = nfet(0.42)(d=drain, g=B2_T, s=VGND, b=VNB)
+    oai_hold_b1 = pfet(0.42)(d=hold, g=B1_F, s=VPWR, b=VPB)
+    oai_hold_b2 = pfet(0.42)(d=nm, g=B2_F, s=hold, b=VPB)
 
     # output inverters
     inv_nt = nfet(0.72)(d=X_T, g=nt, s=VGND, b=VNB)
@@ -157,9 +168,8 @@ class wddl_ao22_1:
     # layout dummy between the output drains
     dummy_nx = nfet(0.72)(d=X_T, g=VGND, s=X_F, b=VNB)
 
-    # pin matching
-    dummy_pb1 = pfet(0.55)(d=VPWR, g=B1_T, s=VPWR, b=VPB)
-    dummy_na2 = nfet(0.42)(d=VGND, g=A2_T, s=VGND, b=VNB)
+    # diffusion on nf against the pass devices on nt
+    load_nf = nfet(1.0)(d=nf, g=VGND, s=VGND, b=VNB)
 
 
 # a study, not yet a library cell: its balance bench reads NED 12% at tt, for the reasons in
