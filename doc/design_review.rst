@@ -399,18 +399,24 @@ Work on the cells found the following, each with the run that shows it.
      - wddl_ao22_1 and wddl_ao32_1 stay in ``signoff/pending`` until a
        topology meets the rows on the schematic, within what 28 sites hold
    * - C5
-     - wddl_ao32_1's study schematic of 41 devices sets every internal node
-       in every precharge and reads NED 12.2% and NSD 4.0% at tt, 12.7% and
-       4.1% at ss. The cycles
-       with A at 111 and B not at 11 carry the OAI32 pull-down node nd of
-       about 10.6 fJ against 3.3 fJ for the node sz that stands in for it,
-       and the AOI32 pull-up node swings part way in the seven cycles with B
-       at 11 and A not at 111. nfets gated by X_T empty the true series
-       nodes in every cycle where X is 1, since nt falling through one
-       stack drags part of the other.
-     - ``jaspr bench balance wddl_ao32_1 --netlist`` at tt and ss on the netlist
+     - wddl_ao32_1's first study schematic of 41 devices read NED 12.2% and
+       NSD 4.0% at tt, 12.7% and 4.1% at ss. The present study module of 42
+       devices carries the structure of C4 over to the three-high A stack.
+       Each true series node joins nt while the input just below it is 0,
+       and each node of the OAI32 A chain joins nf while the false input
+       just above it is 1, so that each dual pair swings in complementary
+       cycles. It reads NED 11.5% and NSD 3.0% at tt, with no static path
+       in any of the 243 legal input states. A3_F and B2_F each draw about
+       2 fJ more than their true pins, since each false pin has one more
+       gate, and sb against qb, qa1 against sa2 and nm against pm differ by
+       2 to 3 fJ. Resizing that moves these loads puts X_T's or X_F's rise
+       past 1.1 times the kit's. ss is not run.
+     - ``jaspr bench balance wddl_ao32_1 --netlist`` at tt on the netlist
        that ``cells/schematic/netlist.py wddl_ao32_1 wddl_and2_1`` writes
-       from the study module in ``cells/schematic/wddl.py``
+       from the study module in ``cells/schematic/wddl.py``. The first
+       study's figures at ss, the variants and the check of the settled
+       supply current in the legal input states ran from study decks that
+       are not kept
      - as for C4
    * - C6
      - ngspice stopped near 1.96 us with "Timestep too small" at a driver's

@@ -172,7 +172,7 @@ class wddl_ao22_1:
     load_nf = nfet(1.0)(d=nf, g=VGND, s=VGND, b=VNB)
 
 
-# a study, not yet a library cell: its balance bench reads NED 12% at tt, for the reasons in
+# a study, not yet a library cell: its balance bench reads NED 11.5% and NSD 3.0% at tt, for the reasons in
 # Design review, section Findings of the cell work, row C5
 @h.module
 class wddl_ao32_1:
@@ -180,55 +180,56 @@ class wddl_ao32_1:
     X_T, X_F = h.Outputs(2)
     VGND, VNB, VPB, VPWR = h.Inouts(4)
 
-    nt, sa1, sa2, sb, sz, pu, nf, nd, pa1, pa2, pb = h.Signals(11)
+    nt, sa1, sa2, sb, pm, drain, nf, qa1, qa2, qb, nm, hold = h.Signals(12)
 
     # true rail aoi32
-    aoi_na1 = nfet(0.85)(d=nt, g=A1_T, s=sa1, b=VNB)
-    aoi_na2 = nfet(0.95)(d=sa1, g=A2_T, s=sa2, b=VNB)
+    aoi_na1 = nfet(1.00)(d=nt, g=A1_T, s=sa1, b=VNB)
+    aoi_na2 = nfet(1.00)(d=sa1, g=A2_T, s=sa2, b=VNB)
     aoi_na3 = nfet(1.00)(d=sa2, g=A3_T, s=VGND, b=VNB)
     aoi_nb1 = nfet(0.95)(d=nt, g=B1_T, s=sb, b=VNB)
     aoi_nb2 = nfet(0.95)(d=sb, g=B2_T, s=VGND, b=VNB)
-    aoi_pb1 = pfet(0.72)(d=pu, g=B1_T, s=VPWR, b=VPB)
-    aoi_pb2 = pfet(0.72)(d=pu, g=B2_T, s=VPWR, b=VPB)
-    aoi_pa1 = pfet(0.50)(d=nt, g=A1_T, s=pu, b=VPB)
-    aoi_pa2 = pfet(0.62)(d=nt, g=A2_T, s=pu, b=VPB)
-    aoi_pa3 = pfet(0.77)(d=nt, g=A3_T, s=pu, b=VPB)
+    aoi_pb1 = pfet(0.84)(d=pm, g=B1_T, s=VPWR, b=VPB)
+    aoi_pb2 = pfet(0.84)(d=pm, g=B2_T, s=VPWR, b=VPB)
+    aoi_pa1 = pfet(0.84)(d=nt, g=A1_T, s=pm, b=VPB)
+    aoi_pa2 = pfet(0.84)(d=nt, g=A2_T, s=pm, b=VPB)
+    aoi_pa3 = pfet(0.84)(d=nt, g=A3_T, s=pm, b=VPB)
 
     # false rail oai32
-    oai_na1 = nfet(0.80)(d=nf, g=A1_F, s=nd, b=VNB)
-    oai_na2 = nfet(0.80)(d=nf, g=A2_F, s=nd, b=VNB)
-    oai_na3 = nfet(0.80)(d=nf, g=A3_F, s=nd, b=VNB)
-    oai_nb1 = nfet(0.90)(d=nd, g=B1_F, s=VGND, b=VNB)
-    oai_nb2 = nfet(0.90)(d=nd, g=B2_F, s=VGND, b=VNB)
-    oai_pa3 = pfet(0.75)(d=pa1, g=A3_F, s=VPWR, b=VPB)
-    oai_pa2 = pfet(0.55)(d=pa2, g=A2_F, s=pa1, b=VPB)
-    oai_pa1 = pfet(0.75)(d=nf, g=A1_F, s=pa2, b=VPB)
-    oai_pb2 = pfet(0.65)(d=pb, g=B2_F, s=VPWR, b=VPB)
-    oai_pb1 = pfet(0.65)(d=nf, g=B1_F, s=pb, b=VPB)
+    oai_pa3 = pfet(0.84)(d=qa1, g=A3_F, s=VPWR, b=VPB)
+    oai_pa2 = pfet(0.84)(d=qa2, g=A2_F, s=qa1, b=VPB)
+    oai_pa1 = pfet(0.84)(d=nf, g=A1_F, s=qa2, b=VPB)
+    oai_pb2 = pfet(0.84)(d=qb, g=B2_F, s=VPWR, b=VPB)
+    oai_pb1 = pfet(0.84)(d=nf, g=B1_F, s=qb, b=VPB)
+    oai_na1 = nfet(1.00)(d=nf, g=A1_F, s=nm, b=VNB)
+    oai_na2 = nfet(1.00)(d=nf, g=A2_F, s=nm, b=VNB)
+    oai_na3 = nfet(1.00)(d=nf, g=A3_F, s=nm, b=VNB)
+    oai_nb1 = nfet(1.00)(d=nm, g=B1_F, s=VGND, b=VNB)
+    oai_nb2 = nfet(1.00)(d=nm, g=B2_F, s=VGND, b=VNB)
 
-    # series node set
-    aoi_pass_a1 = pfet(0.42)(d=nt, g=A1_F, s=sa1, b=VPB)
-    aoi_pass_a2 = pfet(0.42)(d=sa1, g=A2_F, s=sa2, b=VPB)
-    aoi_pass_b1 = pfet(0.42)(d=nt, g=B1_F, s=sb, b=VPB)
-    oai_pass = pfet(0.42)(d=nf, g=A1_T, s=nd, b=VPB)
+    # series nodes follow their output
+    # each true series node joins nt while the input just below it is 0, and each false
+    # series node joins nf while the false input just above it is 1. sa1 then falls
+    # when A2 and A3 are 1 or X is 1, and qa2 when they are not and X is 0, so that
+    # sa1 and qa2, sa2 and qa1, and sb and qb swing in complementary cycles
+    aoi_pass_a2 = pfet(0.42)(d=nt, g=A2_T, s=sa1, b=VPB)
+    aoi_follow_a2 = nfet(0.42)(d=nt, g=A2_F, s=sa1, b=VNB)
+    aoi_pass_a3 = pfet(0.42)(d=nt, g=A3_T, s=sa2, b=VPB)
+    aoi_follow_a3 = nfet(0.42)(d=nt, g=A3_F, s=sa2, b=VNB)
+    aoi_pass_b = pfet(0.42)(d=nt, g=B2_T, s=sb, b=VPB)
+    aoi_follow_b = nfet(0.42)(d=nt, g=B2_F, s=sb, b=VNB)
+    oai_reset_a2 = nfet(0.42)(d=qa2, g=A2_F, s=nf, b=VNB)
+    oai_reset_a3 = nfet(0.42)(d=qa1, g=A3_F, s=nf, b=VNB)
+    oai_reset_b = nfet(0.42)(d=qb, g=B2_F, s=nf, b=VNB)
 
-    # series node swing
-    # the resets empty pa1, pa2 and pb into nf rather than VGND, since pb's chain
-    # holds nf high whenever B is 1 and a reset to VGND would then fight it
-    oai_reset_a3 = nfet(0.42)(d=nf, g=A3_F, s=pa1, b=VNB)
-    oai_reset_a2 = nfet(0.42)(d=nf, g=A2_F, s=pa2, b=VNB)
-    oai_reset_b2 = nfet(0.42)(d=nf, g=B2_F, s=pb, b=VNB)
-    oai_pass_a2 = nfet(0.42)(d=pa2, g=A2_T, s=pa1, b=VNB)
+    # oai_pa2 alone would leave qa2 at a threshold above nf while A2 is 1 and A3 is 0,
+    # so oai_pass_a2 completes its fall and gives A2_T the gate that A2_F has in reset_a2
+    oai_pass_a2 = nfet(0.42)(d=qa2, g=A2_T, s=qa1, b=VNB)
 
-    # nt falling through one stack drags part of the other, so the drains
-    # gated by X_T empty every true series node in every cycle where X is 1
-    aoi_drain_a1 = nfet(0.42)(d=sa1, g=X_T, s=VGND, b=VNB)
-    aoi_drain_a2 = nfet(0.42)(d=sa2, g=X_T, s=VGND, b=VNB)
-    aoi_drain_b1 = nfet(0.42)(d=sb, g=X_T, s=VGND, b=VNB)
-
-    # sz falls when B is 1 in place of nd, which falls in every cycle where B is 0
-    aoi_hold_b = pfet(0.42)(d=sz, g=B1_T, s=VPWR, b=VPB)
-    aoi_tap_b = nfet(0.42)(d=sz, g=B1_T, s=sb, b=VNB)
+    # pm and nm in complementary cycles
+    aoi_drain_b1 = nfet(0.42)(d=pm, g=B1_T, s=drain, b=VNB)
+    aoi_drain_b2 = nfet(0.42)(d=drain, g=B2_T, s=VGND, b=VNB)
+    oai_hold_b1 = pfet(0.42)(d=hold, g=B1_F, s=VPWR, b=VPB)
+    oai_hold_b2 = pfet(0.42)(d=nm, g=B2_F, s=hold, b=VPB)
 
     # output inverters
     inv_nt = nfet(0.72)(d=X_T, g=nt, s=VGND, b=VNB)
@@ -241,8 +242,8 @@ class wddl_ao32_1:
     # layout dummy between the output drains
     dummy_nx = nfet(0.72)(d=X_T, g=VGND, s=X_F, b=VNB)
 
-    # X_F gate load against the drains on X_T
-    dummy_xf = nfet(1.26)(d=VGND, g=X_F, s=VGND, b=VNB)
+    # diffusion on nf against the pass devices on nt
+    load_nf = nfet(2.0)(d=nf, g=VGND, s=VGND, b=VNB)
 
 
 CELLS = {"wddl_and2_1": wddl_and2_1, "wddl_ao22_1": wddl_ao22_1, "wddl_ao32_1": wddl_ao32_1, "wddl_pre_1": wddl_pre_1}
