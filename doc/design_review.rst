@@ -413,10 +413,10 @@ Work on the cells found the following, each with the run that shows it.
        past 1.1 times the kit's. ss is not run.
      - ``jaspr bench balance wddl_ao32_1 --netlist`` at tt on the netlist
        that ``cells/schematic/netlist.py wddl_ao32_1 wddl_and2_1`` writes
-       from the study module in ``cells/schematic/wddl.py``. The first
-       study's figures at ss, the variants and the check of the settled
-       supply current in the legal input states ran from study decks that
-       are not kept
+       from the study module in ``cells/schematic/wddl.py``, and at tt and
+       ss on the first study's module, kept in the repository's history. The
+       variants and the check of the settled supply current in the legal
+       input states ran from study decks that are not kept
      - as for C4
    * - C6
      - ngspice stopped near 1.96 us with "Timestep too small" at a driver's
