@@ -380,24 +380,31 @@ Work on the cells found the following, each with the run that shows it.
        worst of its uses, and let VPWR reach VGND while A1 arrived late with
        A2 at 1. A series node also follows nt whenever its top nfet is on,
        so a dummy node paired with s1 by a count of events brought NED only
-       to 15.4%, and a fit of added loads left 13%. The present study module
-       of 34 devices joins each series node to its output node while the
-       input at its supply end is 0, so that s1 and q1, and s2 and q2, swing
-       in complementary cycles. A stack gated by B1_T and B2_T empties pm
-       and a stack gated by B1_F and B2_F holds nm high, so that one of the
-       two swings in every cycle. It reads NED 9.5% and NSD 2.2% at tt,
-       9.6% and 2.2% at ss, the complementary use being the worst (XOR
-       4.9%, MUX2 5.9% at tt). The inner node of the pm stack keeps charge
-       from one cycle to the next, the inner node of the nm stack swings
-       part way, and A2_F and B2_F carry one more gate than their true pins.
-     - ``jaspr bench balance wddl_ao22_1 --netlist`` at tt and ss on the
-       netlist that ``cells/schematic/netlist.py wddl_ao22_1 wddl_and2_1``
-       writes from the study module in ``cells/schematic/wddl.py``. The
-       earlier variants and a check of the settled supply current in all
-       81 legal input states, which found only leakage in the present
-       module, ran from study scripts that are not kept
+       to 15.4%, and a fit of added loads left 13%. A module of 34 devices
+       joined each series node to its output node while the input at its
+       supply end is 0, so that s1 and q1, and s2 and q2, swing in
+       complementary cycles, and paired pm and nm by a stack gated by B1_T
+       and B2_T that empties pm and one gated by B1_F and B2_F that holds nm
+       high. It read NED 9.5% and NSD 2.2% at tt. The present study module
+       of 39 devices adds a set on the inner node of each of those stacks,
+       an nfet gated by X_T that ties s1 to s2, and four pairing nfets
+       across pull-up pfets that are already on, so that each input draws
+       the same channel charge whatever X is. The devices with both ends
+       inside a stack had drawn more when their input agreed with X. It
+       reads NED 5.1% and NSD 1.8% at tt, 5.2% and 1.8% at ss, the
+       complementary use being the worst (XOR 1.7%, MUX2 4.3% at tt), with
+       X_F's rise 0.4 ps inside 1.1 times o22a_1's.
+     - ``jaspr bench balance wddl_ao22_1 --netlist`` at tt on the netlist
+       that ``cells/schematic/netlist.py wddl_ao22_1 wddl_and2_1`` writes
+       from the study module in ``cells/schematic/wddl.py``, and at tt and
+       ss on the two earlier modules in the repository's history. The
+       present module's ss figures and the other variants come from the
+       same bench in study copies, and a check of the settled supply
+       current in all 81 legal input states, which found only leakage in
+       the present module, from study scripts. None of these is kept
      - wddl_ao22_1 and wddl_ao32_1 stay in ``signoff/pending`` until a
-       topology meets the rows on the schematic, within what 28 sites hold
+       topology meets the rows on the schematic, within what 28 sites hold.
+       39 devices are past the 32 or so that 28 sites are expected to hold
    * - C5
      - wddl_ao32_1's first study schematic of 41 devices read NED 12.2% and
        NSD 4.0% at tt, 12.7% and 4.1% at ss. The present study module of 42

@@ -107,7 +107,7 @@ class wddl_pre_1:
     dummy_nx = nfet(0.72)(d=X_T, g=VGND, s=X_F, b=VNB)
 
 
-# a study, not yet a library cell: its balance bench reads NED 9.5% and NSD 2.2% at tt, for the
+# a study, not yet a library cell: its balance bench reads NED 5.1% and NSD 1.8% at tt, for the
 # reasons in Design review, section Findings of the cell work, row C4
 @h.module
 class wddl_ao22_1:
@@ -118,10 +118,10 @@ class wddl_ao22_1:
     nt, s1, s2, pm, drain, nf, q1, q2, nm, hold = h.Signals(10)
 
     # true rail aoi22
-    aoi_na1 = nfet(0.95)(d=nt, g=A1_T, s=s1, b=VNB)
-    aoi_na2 = nfet(0.95)(d=s1, g=A2_T, s=VGND, b=VNB)
-    aoi_nb1 = nfet(0.95)(d=nt, g=B1_T, s=s2, b=VNB)
-    aoi_nb2 = nfet(0.95)(d=s2, g=B2_T, s=VGND, b=VNB)
+    aoi_na1 = nfet(0.80)(d=nt, g=A1_T, s=s1, b=VNB)
+    aoi_na2 = nfet(1.15)(d=s1, g=A2_T, s=VGND, b=VNB)
+    aoi_nb1 = nfet(0.80)(d=nt, g=B1_T, s=s2, b=VNB)
+    aoi_nb2 = nfet(1.15)(d=s2, g=B2_T, s=VGND, b=VNB)
     aoi_pb1 = pfet(0.84)(d=pm, g=B1_T, s=VPWR, b=VPB)
     aoi_pb2 = pfet(0.84)(d=pm, g=B2_T, s=VPWR, b=VPB)
     aoi_pa1 = pfet(0.84)(d=nt, g=A1_T, s=pm, b=VPB)
@@ -132,30 +132,47 @@ class wddl_ao22_1:
     oai_pa1 = pfet(0.84)(d=nf, g=A1_F, s=q1, b=VPB)
     oai_pb2 = pfet(0.84)(d=q2, g=B2_F, s=VPWR, b=VPB)
     oai_pb1 = pfet(0.84)(d=nf, g=B1_F, s=q2, b=VPB)
-    oai_na1 = nfet(1.00)(d=nf, g=A1_F, s=nm, b=VNB)
-    oai_na2 = nfet(1.00)(d=nf, g=A2_F, s=nm, b=VNB)
-    oai_nb1 = nfet(1.00)(d=nm, g=B1_F, s=VGND, b=VNB)
-    oai_nb2 = nfet(1.00)(d=nm, g=B2_F, s=VGND, b=VNB)
+    oai_na1 = nfet(1.05)(d=nf, g=A1_F, s=nm, b=VNB)
+    oai_na2 = nfet(1.05)(d=nf, g=A2_F, s=nm, b=VNB)
+    oai_nb1 = nfet(1.40)(d=nm, g=B1_F, s=VGND, b=VNB)
+    oai_nb2 = nfet(1.40)(d=nm, g=B2_F, s=VGND, b=VNB)
 
     # series nodes follow their output
     # s1 and s2 join nt while the bottom input is 0, and q1 and q2 join nf while
     # the false input at the supply end is 1. Each pair then swings in
-    # complementary cycles, and no device joins a node to VGND while it is held high
+    # complementary cycles, and no device joins a node to VGND while it is held high.
+    # A pass pfet leaves s1 or s2 near a threshold when nt falls, so aoi_join ties
+    # the two together once X_T rises
     aoi_pass_a = pfet(0.42)(d=nt, g=A2_T, s=s1, b=VPB)
-    aoi_follow_a = nfet(0.42)(d=nt, g=A2_F, s=s1, b=VNB)
     aoi_pass_b = pfet(0.42)(d=nt, g=B2_T, s=s2, b=VPB)
-    aoi_follow_b = nfet(0.42)(d=nt, g=B2_F, s=s2, b=VNB)
+    aoi_join = nfet(0.42)(d=s1, g=X_T, s=s2, b=VNB)
     oai_reset_a = nfet(0.42)(d=q1, g=A2_F, s=nf, b=VNB)
     oai_reset_b = nfet(0.42)(d=q2, g=B2_F, s=nf, b=VNB)
+
+    # channel pairing
+    # aoi_na1, aoi_nb1, oai_na1 and oai_na2 turn on over low nodes only in cycles
+    # where their own rail evaluates. Each pairing nfet turns on over low nodes in
+    # the other cycles, so that an input draws the same channel charge whatever X
+    # is. It sits across a pfet that is already on and leaves the logic unchanged
+    oai_pair_a1 = nfet(0.42)(d=nf, g=A1_T, s=q1, b=VNB)
+    aoi_pair_a1 = nfet(0.42)(d=nt, g=A1_F, s=pm, b=VNB)
+    oai_pair_b1 = nfet(0.42)(d=nf, g=B1_T, s=q2, b=VNB)
+    aoi_pair_a2 = nfet(0.42)(d=nt, g=A2_F, s=pm, b=VNB)
 
     # pm and nm in complementary cycles
     # pm falls and nm holds whenever B is 11, which covers the cycle with every
     # pair at 1 where both would float. Both stacks are gated by the B inputs
     # themselves, since nm also floats high while a B pair is late
-    aoi_drain_b1 = nfet(0.42)(d=pm, g=B1_T, s=drain, b=VNB)
-    aoi_drain_b2 = nfet(0.42)(d=drain, g=B2_T, s=VGND, b=VNB)
-    oai_hold_b1 = pfet(0.42)(d=hold, g=B1_F, s=VPWR, b=VPB)
-    oai_hold_b2 = pfet(0.42)(d=nm, g=B2_F, s=hold, b=VPB)
+    aoi_drain_b1 = nfet(0.60)(d=pm, g=B1_T, s=drain, b=VNB)
+    aoi_drain_b2 = nfet(0.60)(d=drain, g=B2_T, s=VGND, b=VNB)
+    oai_hold_b2 = pfet(0.42)(d=hold, g=B2_F, s=VPWR, b=VPB)
+    oai_hold_b1 = pfet(0.42)(d=nm, g=B1_F, s=hold, b=VPB)
+
+    # inner stack nodes
+    # drain is set from VPWR while B2 is 0 and hold joins nm while B2 is 0, so
+    # that drain falls in every cycle with B2 at 1 and hold in every other
+    aoi_set_drain = pfet(0.42)(d=drain, g=B2_T, s=VPWR, b=VPB)
+    oai_follow_hold = nfet(0.42)(d=hold, g=B2_F, s=nm, b=VNB)
 
     # output inverters
     inv_nt = nfet(0.72)(d=X_T, g=nt, s=VGND, b=VNB)
@@ -168,8 +185,8 @@ class wddl_ao22_1:
     # layout dummy between the output drains
     dummy_nx = nfet(0.72)(d=X_T, g=VGND, s=X_F, b=VNB)
 
-    # diffusion on nf against the pass devices on nt
-    load_nf = nfet(1.0)(d=nf, g=VGND, s=VGND, b=VNB)
+    # X_F gate load against aoi_join on X_T
+    dummy_xf = nfet(0.42)(d=VGND, g=X_F, s=VGND, b=VNB)
 
 
 # a study, not yet a library cell: its balance bench reads NED 11.5% and NSD 3.0% at tt, for the reasons in
