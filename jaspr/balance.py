@@ -241,9 +241,9 @@ def timing(corner):
 
 def edges(setup, cycles, corner):
     """{pin: [(time in ns, level)]} for the ideal sources ahead of the drivers."""
-    phase, period, late = timing(corner)
     if setup.mode == "precharge":
         return precharge_edges(setup, cycles, corner)
+    phase, period, late = timing(corner)
     levels = {pin: [] for pin in pins(setup)}
     previous = {pin: False for pin in levels}
     for cycle in cycles:

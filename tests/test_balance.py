@@ -272,7 +272,7 @@ def test_precharge_sequence_repeats_and_changes_each_value_twice():
     assert not cycles[0].measured and all(cycle.measured for cycle in cycles[1:])
     steps = [(a, b) for a, b in zip(values[1:], values[2:])]
     assert sorted(set(steps)) == [(False, False), (False, True), (True, False), (True, True)]
-    assert all(steps.count(step) == 2 for step in set(steps) if step != (values[-2], values[-1]))
+    assert all(steps.count(step) == 2 for step in set(steps))
 
 
 def test_static_pair_changes_only_while_pre_is_high():
