@@ -169,7 +169,7 @@ A last     91.2      78.0      163.5     207.1
 B last     68.0      77.6      192.8     178.1
 =========  ========  ========  ========  ========
 
-X_F hardly moves with the pattern, since each false input acts through one device of its own. X_T's rise spans a ratio of 1.43 and its fall 1.82, because the series stack's delay depends on which input arrives last. With B last, nt is already part discharged when B_T rises, since nand_pass is on while B_F is low and A_T has pulled sn down. For the skew to stay within 10% in every pattern, X_T's three delays would have to lie within a ratio of 1.22 (1.105 squared) of each other, so no sizing of these stacks meets the rows. A true rail whose delay does not depend on the order of arrival is needed.
+X_F hardly moves with the pattern, since each false input acts through one device of its own. X_T's rise spans a ratio of 1.43 and its fall 1.82, because the series stack's delay depends on which input arrives last. With B last, nt is already part discharged when B_T rises, since nand_pass is on while B_F is low and A_T has pulled sn down. For the skew to stay within 10% in every pattern, X_T's three delays would have to lie within a ratio of 1.22 (1.105 squared) of each other, so no sizing of these stacks meets the rows. The fourth attempt under Attempts removes the dependence on which input arrives last, but not the slower rise when both arrive together.
 
 While B arrives late with A at 1, nand_pb, nand_pass and nand_na also form a path from VPWR to VGND, and nt rests at 1.31 V at tt until B_T rises, in a copy of the bench's tt deck with measures of nt added. The bench's energy cycles move all inputs together and do not see this current.
 
@@ -196,9 +196,27 @@ balance
 NAND pull-up in series, reset pfet on   7.4%, 2.8%      25%, 57%
 sn
 present topology, first widths          2.87%, 1.16%    20%, 72%
+stacks in both orders, pull-up chains   3.04%, 1.24%    13%, 13%
+that wait for both inputs, keepers
 ======================================  ==============  ============
 
-The header design came within 15% on both edges, but its cycle energies spread over 20% of the largest. Restoring the balance with node loads pushed X_T's rise past its drive limit and the skews back up. The reset pfet on sn, the header and the series NAND pull-up are the three recorded attempts on the skew rows, which stay in ``signoff/pending`` with the figures above.
+The header design came within 15% on both edges, but its cycle energies spread over 20% of the largest. Restoring the balance with node loads pushed X_T's rise past its drive limit and the skews back up. The reset pfet on sn, the header and the series NAND pull-up are the first three recorded attempts on the skew rows. The fourth is described below. The rows stay in ``signoff/pending`` with the figures above.
+
+The fourth attempt is the study ``wddl_and2_1_keeper`` in ``cells/schematic/wddl.py``, drawn in 28 sites from ``benches/study/keeper/wddl_and2_1.stick``. The true rail evaluates through two stacks in opposite orders, so that A and B arriving last give the same delay. Each rail pulls up through two series chains in opposite orders, so that nt, like nf, rises only once both of its inputs have fallen and the two rails precharge alike. A keeper gated by each output holds nt while one of A_T and B_T is high, since neither its stacks nor its chains conduct then. nf has a keeper of the same size, so that both rising edges fight the same device and cost the same energy. Pfets gated by the bottom input recharge s1 and s2 from nt. A set from VPWR raised nt early in precharge through the other stack's top device and delayed X_T's fall to 326 ps on the schematic. Resets gated by the input of the pfet between each false chain node and VPWR empty v1 and v2, so that in every evaluate s1 or v1 and s2 or v2 fall once.
+
+The layout passed drc, abutment, lvs, lef and original in a working copy with the study's stick file and netlist in place of the cell's, and every pair lay within 2% at tt and ss. The figures below come from ``jaspr bench balance wddl_and2_1 --netlist`` on that copy's extracted netlist, and the kit's from ``--pair`` on the same netlist, whose load pin is heavier than the present cell's. The schematic reads NED 3.04% and 2.96%, NSD 1.24% and 1.19%, and skews of 13% and 13% at tt, 14% and 12% at ss.
+
+=======  =====  =====  ======  =============  =============  ==========  ============
+corner   NED    NSD    energy  rise X_T       rise X_F       kit rise    skew rise,
+                       (fJ)    pin, 10 fF     pin, 10 fF     pin (ps)    fall
+                               (ps)           (ps)
+=======  =====  =====  ======  =============  =============  ==========  ============
+tt       4.42%  1.95%  112.2   109.0, 130.5   100.0, 119.5   93.1, 80.5  9.5%, 6.7%
+ss       4.00%  1.83%  89.7    165.4, 195.1   148.9, 175.9   141.4,      11.3%, 7.3%
+                                                             118.0
+=======  =====  =====  ======  =============  =============  ==========  ============
+
+Both skews come within 10% at tt, and the rising skew misses by 1.3 points at ss. X_T still rises 1.14 to 1.16 times more slowly at tt, and 1.13 to 1.15 times at ss, when A and B arrive together than when either arrives last, since both series devices then turn on along the inputs' edges. The kit's and2_1 shows the same on this load, 93.1 ps together against 82.6 and 84.9 ps at tt. So X_F must lie between X_T's two delays, which puts it at 1.24 and 1.26 times or2_1's delay at the pin load, past the 1.2 that the design allows. NSD misses 1.5% too. The true pins take more charge when both are 1, because both stacks' inner nodes fall along their gates' edges. A_T took 9.32 fC with B at 0 and 10.38 fC with B at 1, and B_T 9.25 and 10.76 fC. An nfet gated by A_T between nf and v2 and one gated by B_T between nf and v1, which fall together exactly when the other true input is 0, brought A_T to 11.21 and 11.24 fC and B_T to 11.62 and 11.82 fC when added to the extracted netlist at 0.6 and 0.75 um, with the A_F and B_F dummies widened to match. They loaded nf, and X_F's rise slowed to 108.6 ps while the supply energy of the cycles with A and B at 1 came out 6 to 9 fJ below the others. The cell also draws 46% more energy than the present one, in 6 more sites. The study therefore stays a study.
 
 Four attempts at the layout before this one found no floorplan in the time they had, and their findings shaped it. Each input drives three gates, one of them in the other rail for B_T and B_F, so that one column joined across the band cannot serve an input. A poly contact on a pin's track needs both neighbouring gate columns to carry its own net or no poly near it, since a gate line of another net comes 0.03 um from the pad against a spacing of 0.21. The p devices form no single chain and need a diffusion break. A compact floorplan with shorter nt and nf routes is the way to the drive limit.
 

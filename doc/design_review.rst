@@ -438,3 +438,25 @@ Work on the cells found the following, each with the run that shows it.
        at warm-ups (Row template and rules, section Charge-balance benches),
        and the runs at ss complete. wddl_ao22_1's study read the same figures
        at ss cut and uncut
+   * - C7
+     - A series stack rises more slowly when both of its inputs arrive
+       together than when one arrives last, because both devices then turn on
+       along the inputs' edges. The kit's and2_1 reads 93.1 ps together
+       against 82.6 and 84.9 ps with A or B last at tt. The study
+       wddl_and2_1_keeper removes the dependence on which input is last and
+       precharges both rails alike, and its extracted X_T still spans 1.14
+       to 1.16 at tt. The skew rows then hold only with X_F between X_T's
+       together and late delays, and X_F came out at 1.24 and 1.26 times
+       or2_1's at tt and ss, past the drive rule of 1.2, with the rising
+       skew at 9.5% and 11.3%. The true pins also take more charge when
+       both are 1.
+     - ``jaspr bench balance wddl_and2_1 --netlist`` at tt and ss, on the
+       schematic that ``cells/schematic/netlist.py wddl_and2_1_keeper``
+       writes and on the extraction of the layout that ``python -m layout
+       wddl_and2_1 --sticks benches/study/keeper`` draws from it, in a
+       working copy. The sweeps that set its widths, and the trial of pass
+       nfets on the extracted netlist, ran from study scripts that are not
+       kept
+     - the skew rows of wddl_and2_1 stay in ``signoff/pending``, and the
+       figures and the remaining misses are in Cells, section wddl_and2_1,
+       Attempts

@@ -203,6 +203,29 @@ def test_writer_matches_committed_netlist(tmp_path):
     assert out.read_bytes() == COMMITTED.read_bytes()
 
 
+@pytest.mark.hdl21
+def test_study_is_written_under_its_cell(tmp_path):
+    if not HDL21_PYTHON.exists():
+        pytest.fail(f"{HDL21_PYTHON.relative_to(ROOT)} is missing; run `make venv-hdl21` first")
+    out = tmp_path / "study.spice"
+    subprocess.run([str(HDL21_PYTHON), "cells/schematic/netlist.py", "wddl_and2_1_keeper", str(out)],
+                   cwd=ROOT, check=True)
+    subckts = [line.split()[1] for line in out.read_text().splitlines() if line.startswith(".SUBCKT")]
+    assert subckts == ["wddl_and2_1"]
+    assert "t_keep" in out.read_text().lower()
+
+
+@pytest.mark.hdl21
+def test_study_beside_its_cell_is_refused(tmp_path):
+    if not HDL21_PYTHON.exists():
+        pytest.fail(f"{HDL21_PYTHON.relative_to(ROOT)} is missing; run `make venv-hdl21` first")
+    done = subprocess.run([str(HDL21_PYTHON), "cells/schematic/netlist.py", "wddl_and2_1_keeper", "wddl_and2_1",
+                           str(tmp_path / "both.spice")], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 2
+    assert "stands in for" in done.stderr
+    assert not (tmp_path / "both.spice").exists()
+
+
 def library_cells():
     return tomllib.loads((ROOT / "signoff" / "wddl.toml").read_text())["library"]["cells"]
 

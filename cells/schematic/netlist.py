@@ -32,16 +32,20 @@ def raw_netlist(module):
 
 def main():
     parser = argparse.ArgumentParser(description="write WDDL cell netlists for LVS and simulation")
-    parser.add_argument("cells", nargs="+", metavar="CELL", choices=sorted(wddl.CELLS))
+    parser.add_argument("cells", nargs="+", metavar="CELL", choices=sorted(wddl.CELLS) + sorted(wddl.STUDIES))
     parser.add_argument("outfile", metavar="OUTFILE", type=Path)
     args = parser.parse_args()
     if len(set(args.cells)) != len(args.cells):
         parser.error("a cell is named twice")
 
+    names = [wddl.STUDIES[cell][0] if cell in wddl.STUDIES else cell for cell in args.cells]
+    if len(set(names)) != len(names):
+        parser.error("a study and the cell it stands in for are named together")
+
     blocks = []
-    for cell in args.cells:
-        module = wddl.CELLS[cell]
-        blocks.append(spicefix.subckt_block(raw_netlist(module), cell, ports_of(module)))
+    for cell, name in zip(args.cells, names):
+        module = wddl.STUDIES[cell][1] if cell in wddl.STUDIES else wddl.CELLS[cell]
+        blocks.append(spicefix.subckt_block(raw_netlist(module), name, ports_of(module)))
 
     args.outfile.parent.mkdir(parents=True, exist_ok=True)
     args.outfile.write_text(spicefix.combine(blocks))

@@ -63,6 +63,70 @@ class wddl_and2_1:
     load_nf = nfet(0.50)(d=nf, g=VGND, s=VGND, b=VNB)
 
 
+# a study of wddl_and2_1 with rails that wait for both inputs, not the library cell: its layout in
+# benches/study/keeper misses the drive rule, NSD and the rising skew at ss, for the reasons in Design
+# review, section Findings of the cell work, row C7
+@h.module
+class wddl_and2_1_keeper:
+    A_T, A_F, B_T, B_F = h.Inputs(4)
+    X_T, X_F = h.Outputs(2)
+    VGND, VNB, VPB, VPWR = h.Inouts(4)
+
+    nt, s1, s2, u1, u2, nf, v1, v2 = h.Signals(8)
+
+    # true rail stacks in both orders
+    t_n1b = nfet(0.70)(d=nt, g=B_T, s=s1, b=VNB)
+    t_n1a = nfet(0.90)(d=s1, g=A_T, s=VGND, b=VNB)
+    t_n2a = nfet(0.70)(d=nt, g=A_T, s=s2, b=VNB)
+    t_n2b = nfet(0.90)(d=s2, g=B_T, s=VGND, b=VNB)
+
+    # true rail pull-up chains
+    # nt rises only once A_T and B_T have both fallen, as nf waits for A_F and B_F, and the keeper holds
+    # nt while one of the two is high and the stacks are off
+    t_p1a = pfet(0.55)(d=u1, g=A_T, s=VPWR, b=VPB)
+    t_p1b = pfet(0.55)(d=nt, g=B_T, s=u1, b=VPB)
+    t_p2b = pfet(0.55)(d=u2, g=B_T, s=VPWR, b=VPB)
+    t_p2a = pfet(0.55)(d=nt, g=A_T, s=u2, b=VPB)
+    t_keep = pfet(0.42)(d=nt, g=X_T, s=VPWR, b=VPB)
+
+    # stack node sets
+    # the sets take their charge from nt, since a set from VPWR raised nt through the other stack's
+    # top device early in precharge
+    t_set1 = pfet(0.42)(d=s1, g=A_T, s=nt, b=VPB)
+    t_set2 = pfet(0.42)(d=s2, g=B_T, s=nt, b=VPB)
+
+    # false rail nor2 with chains in both orders
+    f_na = nfet(0.80)(d=nf, g=A_F, s=VGND, b=VNB)
+    f_nb = nfet(0.80)(d=nf, g=B_F, s=VGND, b=VNB)
+    f_p1a = pfet(0.55)(d=v1, g=A_F, s=VPWR, b=VPB)
+    f_p1b = pfet(0.55)(d=nf, g=B_F, s=v1, b=VPB)
+    f_p2b = pfet(0.55)(d=v2, g=B_F, s=VPWR, b=VPB)
+    f_p2a = pfet(0.55)(d=nf, g=A_F, s=v2, b=VPB)
+
+    # keeper of equal fight
+    f_keep = pfet(0.42)(d=nf, g=X_F, s=VPWR, b=VPB)
+
+    # chain node resets
+    f_reset1 = nfet(0.42)(d=v1, g=A_F, s=VGND, b=VNB)
+    f_reset2 = nfet(0.42)(d=v2, g=B_F, s=VGND, b=VNB)
+
+    # pin and node matching
+    f_dummya = nfet(0.60)(d=VGND, g=A_F, s=VGND, b=VNB)
+    f_dummyb = nfet(0.60)(d=VGND, g=B_F, s=VGND, b=VNB)
+    load_nf = nfet(0.80)(d=nf, g=VGND, s=VGND, b=VNB)
+    load_v1 = nfet(0.80)(d=v1, g=VGND, s=VGND, b=VNB)
+    load_v2 = nfet(0.80)(d=v2, g=VGND, s=VGND, b=VNB)
+
+    # output inverters
+    inv_nt = nfet(0.62)(d=X_T, g=nt, s=VGND, b=VNB)
+    inv_pt = pfet(0.80)(d=X_T, g=nt, s=VPWR, b=VPB)
+    inv_pt2 = pfet(0.80)(d=X_T, g=nt, s=VPWR, b=VPB)
+    inv_nf = nfet(0.62)(d=X_F, g=nf, s=VGND, b=VNB)
+    inv_pf = pfet(0.80)(d=X_F, g=nf, s=VPWR, b=VPB)
+    inv_pf2 = pfet(0.80)(d=X_F, g=nf, s=VPWR, b=VPB)
+    dummy_nx = nfet(0.72)(d=X_T, g=VGND, s=X_F, b=VNB)
+
+
 @h.module
 class wddl_pre_1:
     A_T, A_F, PRE = h.Inputs(3)
@@ -264,3 +328,6 @@ class wddl_ao32_1:
 
 
 CELLS = {"wddl_and2_1": wddl_and2_1, "wddl_ao22_1": wddl_ao22_1, "wddl_ao32_1": wddl_ao32_1, "wddl_pre_1": wddl_pre_1}
+
+# studies that stand in for a library cell, written under that cell's name
+STUDIES = {"wddl_and2_1_keeper": ("wddl_and2_1", wddl_and2_1_keeper)}
