@@ -417,11 +417,12 @@ Work on the cells found the following, each with the run that shows it.
        2 fJ more than their true pins, since each false pin has one more
        gate, and sb against qb, qa1 against sa2 and nm against pm differ by
        2 to 3 fJ. Resizing that moves these loads puts X_T's or X_F's rise
-       past 1.1 times the kit's. ss is not run.
+       past 1.1 times the kit's. At ss it reads NED 11.5% and NSD 2.9%, with rising and falling skews of 28% and 78%.
      - ``jaspr bench balance wddl_ao32_1 --netlist`` at tt on the netlist
        that ``cells/schematic/netlist.py wddl_ao32_1 wddl_and2_1`` writes
-       from the study module in ``cells/schematic/wddl.py``, and at tt and
-       ss on the first study's module, kept in the repository's history. The
+       from the study module in ``cells/schematic/wddl.py``, at ss on the
+       same netlist, and at tt and ss on the first study's module, kept in
+       the repository's history. The
        variants and the check of the settled supply current in the legal
        input states ran from study decks that are not kept
      - as for C4
