@@ -218,7 +218,7 @@ ss       4.00%  1.83%  89.7    165.4, 195.1   148.9, 175.9   141.4,      11.3%, 
 
 Both skews come within 10% at tt, and the rising skew misses by 1.3 points at ss. X_T still rises 1.14 to 1.16 times more slowly at tt, and 1.13 to 1.15 times at ss, when A and B arrive together than when either arrives last, since both series devices then turn on along the inputs' edges. The kit's and2_1 shows the same on this load, 93.1 ps together against 82.6 and 84.9 ps at tt. So X_F must lie between X_T's two delays, which puts it at 1.24 and 1.26 times or2_1's delay at the pin load, past the 1.2 that the design allows. NSD misses 1.5% too. The true pins take more charge when both are 1, because both stacks' inner nodes fall along their gates' edges. A_T took 9.32 fC with B at 0 and 10.38 fC with B at 1, and B_T 9.25 and 10.76 fC. An nfet gated by A_T between nf and v2 and one gated by B_T between nf and v1, which fall together exactly when the other true input is 0, brought A_T to 11.21 and 11.24 fC and B_T to 11.62 and 11.82 fC when added to the extracted netlist at 0.6 and 0.75 um, with the A_F and B_F dummies widened to match. They loaded nf, and X_F's rise slowed to 108.6 ps while the supply energy of the cycles with A and B at 1 came out 6 to 9 fJ below the others. The cell also draws 46% more energy than the present one, in 6 more sites. The study therefore stays a study.
 
-Four attempts at the layout before this one found no floorplan in the time they had, and their findings shaped it. Each input drives three gates, one of them in the other rail for B_T and B_F, so that one column joined across the band cannot serve an input. A poly contact on a pin's track needs both neighbouring gate columns to carry its own net or no poly near it, since a gate line of another net comes 0.03 um from the pad against a spacing of 0.21. The p devices form no single chain and need a diffusion break. A compact floorplan with shorter nt and nf routes is the way to the drive limit.
+Four attempts at the present cell's layout before the one drawn found no floorplan in the time they had, and their findings shaped it. Each input drives three gates, one of them in the other rail for B_T and B_F, so that one column joined across the band cannot serve an input. A poly contact on a pin's track needs both neighbouring gate columns to carry its own net or no poly near it, since a gate line of another net comes 0.03 um from the pad against a spacing of 0.21. The p devices form no single chain and need a diffusion break. A compact floorplan with shorter nt and nf routes is the way to the drive limit.
 
 Pin capacitance
 ~~~~~~~~~~~~~~~
