@@ -378,8 +378,8 @@ Work on the cells found the following, each with the run that shows it.
        place of B_F opens the path and keeps every evaluate's events. On the
        extracted cell it read NED 2.79% and NSD 1.15% at tt with the A pair
        5.9% apart. Widening nand_pa and adding a B_F dummy brought the pins
-       within 2% but NED to 4.0% to 4.9%, NSD to 1.6% to 1.8% and X_T's rise
-       to 1.20 times and2_1's, so the present cell keeps nand_pass on B_F
+       within 2% but NED to 4.0% to 4.9%, NSD to 1.6% to 1.9% and X_T's rise
+       to 1.20 and 1.21 times and2_1's, so the present cell keeps nand_pass on B_F
    * - C4
      - wddl_ao22_1's first balanced schematic, an AOI22 and an OAI22 with
        pass pfets that set s1, s2 and nm from their output node in every
