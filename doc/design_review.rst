@@ -400,7 +400,18 @@ Work on the cells found the following, each with the run that shows it.
        inside a stack had drawn more when their input agreed with X. It
        reads NED 5.1% and NSD 1.8% at tt, 5.2% and 1.8% at ss, the
        complementary use being the worst (XOR 1.7%, MUX2 4.3% at tt), with
-       X_F's rise 0.4 ps inside 1.1 times o22a_1's.
+       X_F's rise 0.4 ps inside 1.1 times o22a_1's. A second study module
+       of 34 devices, wddl_ao22_1_paired, joins s1 and s2 to nt through
+       transmission gates open while A2 and B2 are 0, so that both fall
+       fully with nt and the join on X_T goes. Their nfets, gated by A2_F and
+       B2_F, turn on over low nodes only when X is 1 and pair those inputs'
+       channel charge. It reads NED 5.1% and NSD 1.9% at tt, 5.1% and 1.8%
+       at ss, with both rising delays within 1.1 times a22o_1's and
+       o22a_1's, but two of its pull-up pfets are 1.84 um and need two
+       fingers each. Four top nfets, aoi_na1, aoi_nb1, oai_na1 and oai_na2,
+       take channel charge that depends on X and each needs a pairing
+       device, which with the restores, the follows, the hold of nm and the
+       drain of pm comes to 36 or 37 devices.
      - ``jaspr bench balance wddl_ao22_1 --netlist`` at tt on the netlist
        that ``cells/schematic/netlist.py wddl_ao22_1 wddl_and2_1`` writes
        from the study module in ``cells/schematic/wddl.py``, and at tt and
@@ -408,7 +419,12 @@ Work on the cells found the following, each with the run that shows it.
        present module's ss figures and the other variants come from the
        same bench in study copies, and a check of the settled supply
        current in all 81 legal input states, which found only leakage in
-       the present module, from study scripts. None of these is kept
+       the present module, from study scripts. None of these is kept. The
+       34-device module's figures come from the same bench at tt and ss on
+       the netlist that ``netlist.py wddl_ao22_1_paired wddl_and2_1``
+       writes, and the kit's from ``--pair`` on it. Its widths were fitted,
+       its variants run, and its 81 legal states settled with no current
+       past 16 nA, from study scripts that are not kept
      - wddl_ao22_1 and wddl_ao32_1 stay in ``signoff/pending`` until a
        topology meets the rows on the schematic, within what 28 sites hold.
        39 devices are past the 32 or so that 28 sites are expected to hold
