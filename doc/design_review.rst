@@ -405,7 +405,7 @@ Work on the cells found the following, each with the run that shows it.
        transmission gates open while A2 and B2 are 0, so that both fall
        fully with nt and the join on X_T goes. Their nfets, gated by A2_F and
        B2_F, turn on over low nodes only when X is 1 and pair those inputs'
-       channel charge. It reads NED 5.1% and NSD 1.9% at tt, 5.1% and 1.8%
+       channel charge. It reads NED 5.1% and NSD 1.9% at tt, 5.1% and 1.7%
        at ss, with both rising delays within 1.1 times a22o_1's and
        o22a_1's, but two of its pull-up pfets are 1.84 um and need two
        fingers each. Four top nfets, aoi_na1, aoi_nb1, oai_na1 and oai_na2,

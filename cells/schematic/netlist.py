@@ -38,14 +38,11 @@ def main():
     if len(set(args.cells)) != len(args.cells):
         parser.error("a cell is named twice")
 
-    names = [wddl.STUDIES[cell][0] if cell in wddl.STUDIES else cell for cell in args.cells]
-    if len(set(names)) != len(names):
+    chosen = [wddl.STUDIES.get(cell, (cell, wddl.CELLS.get(cell))) for cell in args.cells]
+    if len({name for name, _ in chosen}) != len(chosen):
         parser.error("a study and the cell it stands in for are named together")
 
-    blocks = []
-    for cell, name in zip(args.cells, names):
-        module = wddl.STUDIES[cell][1] if cell in wddl.STUDIES else wddl.CELLS[cell]
-        blocks.append(spicefix.subckt_block(raw_netlist(module), name, ports_of(module)))
+    blocks = [spicefix.subckt_block(raw_netlist(module), name, ports_of(module)) for name, module in chosen]
 
     args.outfile.parent.mkdir(parents=True, exist_ok=True)
     args.outfile.write_text(spicefix.combine(blocks))

@@ -253,8 +253,8 @@ class wddl_ao22_1:
     dummy_xf = nfet(0.42)(d=VGND, g=X_F, s=VGND, b=VNB)
 
 
-# a study of wddl_ao22_1 in 34 devices, not the library cell: its balance bench reads NED 5.1% and NSD 1.9% at tt
-# and 5.1% and 1.8% at ss, past the rows, and 34 devices are past the 32 or so that 28 sites hold
+# a study of wddl_ao22_1 in 34 devices, not the library cell: its balance bench reads NED 5.1% and
+# NSD 1.9% at tt, past the rows, and 34 devices are past the 32 or so that 28 sites hold
 @h.module
 class wddl_ao22_1_paired:
     A1_T, A1_F, A2_T, A2_F, B1_T, B1_F, B2_T, B2_F = h.Inputs(8)
@@ -264,37 +264,38 @@ class wddl_ao22_1_paired:
     nt, s1, s2, pm, drain, nf, q1, q2, nm, hold = h.Signals(10)
 
     # true rail aoi22
-    aoi_na1 = nfet(0.8)(d=nt, g=A1_T, s=s1, b=VNB)
+    aoi_na1 = nfet(0.80)(d=nt, g=A1_T, s=s1, b=VNB)
     aoi_na2 = nfet(1.15)(d=s1, g=A2_T, s=VGND, b=VNB)
-    aoi_nb1 = nfet(0.8)(d=nt, g=B1_T, s=s2, b=VNB)
+    aoi_nb1 = nfet(0.80)(d=nt, g=B1_T, s=s2, b=VNB)
     aoi_nb2 = nfet(1.15)(d=s2, g=B2_T, s=VGND, b=VNB)
     aoi_pb1 = pfet(1.84)(d=pm, g=B1_T, s=VPWR, b=VPB)
     aoi_pb2 = pfet(1.84)(d=pm, g=B2_T, s=VPWR, b=VPB)
-    aoi_pa1 = pfet(0.803)(d=nt, g=A1_T, s=pm, b=VPB)
-    aoi_pa2 = pfet(0.462)(d=nt, g=A2_T, s=pm, b=VPB)
+    aoi_pa1 = pfet(0.805)(d=nt, g=A1_T, s=pm, b=VPB)
+    aoi_pa2 = pfet(0.46)(d=nt, g=A2_T, s=pm, b=VPB)
 
     # false rail oai22
-    oai_pa2 = pfet(0.691)(d=q1, g=A2_F, s=VPWR, b=VPB)
+    oai_pa2 = pfet(0.69)(d=q1, g=A2_F, s=VPWR, b=VPB)
     oai_pa1 = pfet(0.92)(d=nf, g=A1_F, s=q1, b=VPB)
     oai_pb2 = pfet(0.635)(d=q2, g=B2_F, s=VPWR, b=VPB)
     oai_pb1 = pfet(0.555)(d=nf, g=B1_F, s=q2, b=VPB)
-    oai_na1 = nfet(0.8)(d=nf, g=A1_F, s=nm, b=VNB)
-    oai_na2 = nfet(0.8)(d=nf, g=A2_F, s=nm, b=VNB)
-    oai_nb1 = nfet(1.781)(d=nm, g=B1_F, s=VGND, b=VNB)
-    oai_nb2 = nfet(1.561)(d=nm, g=B2_F, s=VGND, b=VNB)
+    oai_na1 = nfet(0.80)(d=nf, g=A1_F, s=nm, b=VNB)
+    oai_na2 = nfet(0.80)(d=nf, g=A2_F, s=nm, b=VNB)
+    oai_nb1 = nfet(1.78)(d=nm, g=B1_F, s=VGND, b=VNB)
+    oai_nb2 = nfet(1.56)(d=nm, g=B2_F, s=VGND, b=VNB)
 
     # stack nodes follow nt
-    # s1 joins nt through a pfet and an nfet while A2 is 0, and s2 while B2 is 0, so that each falls fully with
-    # nt where the present module needs a join on X_T. The nfets gated by A2_F and B2_F also turn on over low
-    # nodes only when X is 1, against oai_na2 and the resets that do so only when X is 0
+    # s1 joins nt through a pfet and an nfet while A2 is 0, and s2 while B2 is 0,
+    # so that each falls fully with nt where the present module needs a join on
+    # X_T. The nfets gated by A2_F and B2_F also turn on over low nodes only when
+    # X is 1, against oai_na2 and the resets that do so only when X is 0
     aoi_pass_a = pfet(0.42)(d=nt, g=A2_T, s=s1, b=VPB)
     aoi_pair_a2 = nfet(0.42)(d=nt, g=A2_F, s=s1, b=VNB)
     aoi_pass_b = pfet(0.42)(d=nt, g=B2_T, s=s2, b=VPB)
-    aoi_pair_b2 = nfet(0.421)(d=nt, g=B2_F, s=s2, b=VNB)
+    aoi_pair_b2 = nfet(0.42)(d=nt, g=B2_F, s=s2, b=VNB)
 
     # chain nodes follow nf
     oai_reset_a = nfet(0.42)(d=q1, g=A2_F, s=nf, b=VNB)
-    oai_reset_b = nfet(1.117)(d=q2, g=B2_F, s=nf, b=VNB)
+    oai_reset_b = nfet(1.115)(d=q2, g=B2_F, s=nf, b=VNB)
 
     # pm and nm in complementary cycles
     aoi_drain_b1 = nfet(0.42)(d=pm, g=B1_T, s=drain, b=VNB)
@@ -305,14 +306,15 @@ class wddl_ao22_1_paired:
 
     # output inverters
     inv_nt = nfet(0.42)(d=X_T, g=nt, s=VGND, b=VNB)
-    inv_pt = pfet(0.8)(d=X_T, g=nt, s=VPWR, b=VPB)
-    inv_pt2 = pfet(0.8)(d=X_T, g=nt, s=VPWR, b=VPB)
-    inv_nf = nfet(0.787)(d=X_F, g=nf, s=VGND, b=VNB)
-    inv_pf = pfet(0.8)(d=X_F, g=nf, s=VPWR, b=VPB)
-    inv_pf2 = pfet(0.8)(d=X_F, g=nf, s=VPWR, b=VPB)
+    inv_pt = pfet(0.80)(d=X_T, g=nt, s=VPWR, b=VPB)
+    inv_pt2 = pfet(0.80)(d=X_T, g=nt, s=VPWR, b=VPB)
+    inv_nf = nfet(0.785)(d=X_F, g=nf, s=VGND, b=VNB)
+    inv_pf = pfet(0.80)(d=X_F, g=nf, s=VPWR, b=VPB)
+    inv_pf2 = pfet(0.80)(d=X_F, g=nf, s=VPWR, b=VPB)
 
     # layout dummy between the output drains
     dummy_nx = nfet(0.72)(d=X_T, g=VGND, s=X_F, b=VNB)
+
 
 # a study, not yet a library cell: its balance bench reads NED 11.5% and NSD 3.0% at tt, for the reasons in
 # Design review, section Findings of the cell work, row C5
