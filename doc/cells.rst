@@ -1,7 +1,7 @@
 Cells
 =====
 
-Every cell of the library is a wave dynamic differential logic (WDDL) gate built from two static CMOS gates. The true rail computes the function and the false rail its dual on the complemented inputs. In the precharge phase every input pair is 0,0 and so is every output pair. In the evaluate phase exactly one rail of each pair rises. A pair named A has the pins A_T and A_F, and legal inputs are those with no pair at 1,1.
+Every cell of the library is a wave dynamic differential logic (WDDL) gate built from two CMOS gates. The true rail computes the function and the false rail its dual on the complemented inputs. In the precharge phase every input pair is 0,0 and so is every output pair. In the evaluate phase exactly one rail of each pair rises. A pair named A has the pins A_T and A_F, and legal inputs are those with no pair at 1,1. wddl_and2_1 draws a static current while pair A is 1 and pair B is 0,0, as described under its Balance and drive.
 
 The cells are drawn on the row template of sky130_fd_sc_hs described in the Row template and rules document, from stick files in ``cells/stick`` and hdl21 schematics in ``cells/schematic``.
 
@@ -11,7 +11,7 @@ wddl_and2_1
 Function
 ~~~~~~~~
 
-The true rail is a NAND2 followed by an inverter and the false rail a NOR2 followed by an inverter. Devices around the two stacks keep the cell's charge the same in every cycle, as described under Topology.
+The true rail is a NAND2 followed by an inverter and the false rail a NOR2 followed by an inverter. Devices around the two stacks keep the cell's charge the same in every cycle in which both pairs arrive together, as described under Topology.
 
 ======  ====================
 output  function
@@ -89,7 +89,7 @@ A, B        nodes that fall in evaluate
 0, 0        nf, sp
 ==========  ============================
 
-The charge that B_T takes depended on A as well, because nand_nb's source is sn, which is low when A is 1 and high when A is 0. nor_pass puts a second B_T gate between nf and sp, which are low exactly when A is 0, so that B_T takes the same charge whatever A is. With nor_pb it also forms a transmission gate between sp and nf. On the first cell's schematic B_T took 2.85 to 4.56 fJ with the data, and on the first schematic of this topology 8.01 or 8.11 fJ. What remains of the input term is a difference between pins rather than a dependence on the data, since B_F removes two pfet channels where B_T removes one.
+The charge that B_T takes depended on A as well, because nand_nb's source is sn, which is low when A is 1 and high when A is 0. nor_pass puts a second B_T gate between nf and sp, which are low exactly when A is 0, so that B_T takes the same charge whatever A is. With nor_pb it also forms a transmission gate between sp and nf. On the first cell's schematic B_T took 2.85 to 4.56 fJ with the data, and on the first schematic of this topology 8.01 or 8.11 fJ. What remains of the input term is a difference between B_T and B_F, since B_F removes two pfet channels where B_T removes one, and a cell that drives pair B pays it as a dependence on its own data. The difference grows while pair A is 0,0, as in a cell whose A arrives after its B. B_F then forms the channel of nor_nb, whose source is VGND, while B_T's nand_nb and nor_pass have both ends high and stay off.
 
 Devices
 ~~~~~~~
@@ -171,7 +171,7 @@ B last     68.0      77.6      192.8     178.1
 
 X_F hardly moves with the pattern, since each false input acts through one device of its own. X_T's rise spans a ratio of 1.43 and its fall 1.82, because the series stack's delay depends on which input arrives last. With B last, nt is already part discharged when B_T rises, since nand_pass is on while B_F is low and A_T has pulled sn down. For the skew to stay within 10% in every pattern, X_T's three delays would have to lie within a ratio of 1.22 (1.105 squared) of each other, so no sizing of these stacks meets the rows. The fourth attempt under Attempts removes the dependence on which input arrives last, but not the slower rise when both arrive together.
 
-While B arrives late with A at 1, nand_pb, nand_pass and nand_na also form a path from VPWR to VGND, and nt rests at 1.31 V at tt until B_T rises, in a copy of the bench's tt deck with measures of nt added. The bench's energy cycles move all inputs together and do not see this current.
+While B arrives late with A at 1, nand_pb, nand_pass and nand_na also form a path from VPWR to VGND, and nt rests at 1.31 V at tt until B_T rises, in a copy of the bench's tt deck with measures of nt added. The bench's energy cycles move all inputs together and do not see this current. The same path conducts in precharge while A falls after B. In both cases the cycle energy depends on A and grows with the time between the two pairs, so the NED and NSD rows hold only for pairs that arrive together.
 
 Attempts
 ~~~~~~~~

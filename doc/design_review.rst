@@ -484,3 +484,8 @@ Work on the cells found the following, each with the run that shows it.
      - the skew rows of wddl_and2_1 stay in ``signoff/pending``, and the
        figures and the remaining misses are in Cells, section wddl_and2_1,
        Attempts
+   * - C8
+     - On pair B of a load whose A is 0,0, B_F takes more charge than B_T,
+       and both cells fail both rows.
+     - the bench, in a copy with that load, at tt and ss
+     - the load row names the pair

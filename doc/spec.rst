@@ -410,10 +410,12 @@ Balance bench.
        ideal 50 ps ramp, as in Tiri and Verbauwhede, section 3. The inputs
        move 0.1 ns after the start of each phase.
    * - load
-     - each output of a pair drives one input pin of a wddl_and2_1, the true
-       output a true pin and the false output the false pin of the same pair,
-       with no added capacitor. The NED and NSD rows are judged at this load
-       only.
+     - each output of a pair drives pair A of a wddl_and2_1 on a supply of its
+       own, the true output A_T and the false output A_F, with the load's B_T
+       high and B_F low and no added capacitor. The NED and NSD rows are
+       judged at this load only. With pair B as the load while the load's
+       pair A is at 0,0, both rows fail, because B_F then takes more charge
+       than B_T.
    * - energy
      - the energy that the cell's own VPWR and VPB deliver over the cycle,
        plus VDD times the charge that each rising input pin takes during the
